@@ -21,7 +21,8 @@ C {devices/ipin.sym} -500 -800 0 0 {name=p11 lab=tail}
 T {nbias is not
 used inside} -560 -740 0 0 0.2 0.2 {}
 T {RL1, RL2: 4 x 100 um res_high_po_0p69 each, 190 kohm
-drop at 5 uA equals Vsg of M8, so gm1*RL is 16 at tt} 0 -1120 0 0 0.25 0.25 {}
+the servo sets the drop to Vsg8 + I8*RS8, 0.73 V at tt,
+so gm1*RL is 13 at tt and 9 to 18 over the corners} 0 -1120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -1000 0 0 {name=RL1A L=100 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -1030 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -970 0 1 {name=l2 lab=r1a}
@@ -86,65 +87,65 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l36 lab=vss}
 T {tail: 10 uA, Vdsat 0.16 V
 against Vds 0.28 V at ss_cold} 140 -355 0 0 0.2 0.2 {}
 T {Second stage} 860 -880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -700 0 0 {name=M6 L=6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -700 0 0 {name=M6 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -730 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 920 -730 0 1 {name=l37 lab=s6}
 C {devices/lab_pin.sym} 880 -700 0 0 {name=l38 lab=out1}
 C {devices/lab_pin.sym} 920 -670 0 1 {name=l39 lab=pg}
 C {devices/lab_pin.sym} 920 -700 0 1 {name=l40 lab=vdd}
-T {1 uA, gm 4.3 uS
-long L for low gm/Id} 840 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=M8 L=6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {1 uA, W/L 1 keeps Vdsat near 0.2 V
+RS6 sets gm near 4 uS} 840 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=M8 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -730 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1320 -730 0 1 {name=l41 lab=s8}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l42 lab=out2}
 C {devices/lab_pin.sym} 1320 -670 0 1 {name=l43 lab=n8}
 C {devices/lab_pin.sym} 1320 -700 0 1 {name=l44 lab=vdd}
 T {matched to M6
-Vsg sets the first-stage drop} 1240 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=M9 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+Vsg + I*RS sets the first-stage drop} 1240 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l45 lab=n8}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l46 lab=n8}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l47 lab=s9}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l48 lab=vss}
 T {mirror diode
-pole near 20 MHz} 1240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M10 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+RS9 cuts its noise} 1240 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M10 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l49 lab=pg}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l50 lab=n8}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 920 -370 0 1 {name=l51 lab=s10}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l52 lab=vss}
 T {matched to M9
-Vdsat 0.1 V} 840 -355 0 0 0.2 0.2 {}
+Vdsat 0.1 V, 0.25 V on RS10} 840 -355 0 0 0.2 0.2 {}
 T {Common-mode tail servo} 1760 -880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -700 0 0 {name=M11 L=6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -700 0 0 {name=M11 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -730 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l53 lab=s11}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l54 lab=out1}
 C {devices/lab_pin.sym} 1820 -670 0 1 {name=l55 lab=ns}
 C {devices/lab_pin.sym} 1820 -700 0 1 {name=l56 lab=vdd}
-T {copy of M6} 1740 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -700 0 0 {name=M12 L=6 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {copy of M6 with RS11} 1740 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -700 0 0 {name=M12 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -730 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 2220 -730 0 1 {name=l57 lab=s12}
 C {devices/lab_pin.sym} 2180 -700 0 0 {name=l58 lab=out2}
 C {devices/lab_pin.sym} 2220 -670 0 1 {name=l59 lab=ns}
 C {devices/lab_pin.sym} 2220 -700 0 1 {name=l60 lab=vdd}
-T {copy of M8} 2140 -655 0 0 0.2 0.2 {}
+T {copy of M8 with RS12} 2140 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=M13 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -213,24 +214,36 @@ C {devices/lab_pin.sym} 3620 -370 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l88 lab=vss}
 T {tail off
 while en_b is high} 3540 -355 0 0 0.2 0.2 {}
-T {Wire loads} -40 -260 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 -150 0 0 {name=Cwout1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 -180 0 1 {name=l89 lab=out1}
-C {devices/lab_pin.sym} 0 -120 0 1 {name=l90 lab=vss}
-T {wire estimate} -30 -105 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 -150 0 0 {name=Cwout2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 250 -180 0 1 {name=l91 lab=out2}
-C {devices/lab_pin.sym} 250 -120 0 1 {name=l92 lab=vss}
-T {wire estimate} 220 -105 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 -150 0 0 {name=Cwsrc m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 -180 0 1 {name=l93 lab=src}
-C {devices/lab_pin.sym} 500 -120 0 1 {name=l94 lab=vss}
-T {wire estimate} 470 -105 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 -150 0 0 {name=Cwn8 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 750 -180 0 1 {name=l95 lab=n8}
-C {devices/lab_pin.sym} 750 -120 0 1 {name=l96 lab=vss}
-T {wire estimate} 720 -105 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -150 0 0 {name=Cwns m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -180 0 1 {name=l97 lab=ns}
-C {devices/lab_pin.sym} 1000 -120 0 1 {name=l98 lab=vss}
-T {wire estimate} 970 -105 0 0 0.2 0.2 {}
+T {Degeneration} 860 -1280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 -1160 0 0 {name=RS6 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 -1190 0 1 {name=lr6a lab=vdd}
+C {devices/lab_pin.sym} 920 -1130 0 1 {name=lr6b lab=s6}
+C {devices/lab_pin.sym} 900 -1160 0 0 {name=lr6c lab=vss}
+T {about 66 kohm: gm of M6 held near 4 uS,
+and a linear pull at full steer} 960 -1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -1160 0 0 {name=RS8 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 -1190 0 1 {name=lr8a lab=vdd}
+C {devices/lab_pin.sym} 1320 -1130 0 1 {name=lr8b lab=s8}
+C {devices/lab_pin.sym} 1300 -1160 0 0 {name=lr8c lab=vss}
+T {matched to RS6} 1360 -1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 -1160 0 0 {name=RS11 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 -1190 0 1 {name=lr11a lab=vdd}
+C {devices/lab_pin.sym} 1820 -1130 0 1 {name=lr11b lab=s11}
+C {devices/lab_pin.sym} 1800 -1160 0 0 {name=lr11c lab=vss}
+T {matched to RS6} 1860 -1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 -1160 0 0 {name=RS12 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 -1190 0 1 {name=lr12a lab=vdd}
+C {devices/lab_pin.sym} 2220 -1130 0 1 {name=lr12b lab=s12}
+C {devices/lab_pin.sym} 2200 -1160 0 0 {name=lr12c lab=vss}
+T {matched to RS6} 2260 -1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -250 0 0 {name=RS9 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 -280 0 1 {name=lr9a lab=s9}
+C {devices/lab_pin.sym} 1320 -220 0 1 {name=lr9b lab=vss}
+C {devices/lab_pin.sym} 1300 -250 0 0 {name=lr9c lab=vss}
+T {about 250 kohm: the mirror's flicker noise
+reaches pg divided by gm9*RS9} 1360 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 -250 0 0 {name=RS10 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 -280 0 1 {name=lr10a lab=s10}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=lr10b lab=vss}
+C {devices/lab_pin.sym} 900 -250 0 0 {name=lr10c lab=vss}
+T {matched to RS9} 960 -280 0 0 0.2 0.2 {}
