@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := loden_bias loden_ea loden_pass loden_comp loden_div
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(LEAVES)) $(BUILD)/loden_trim.spice
 
-.PHONY: all netlists setup test unit signoff blocks clean
+.PHONY: all netlists setup test unit signoff blocks layout layout-png clean
 
 all: netlists
 
@@ -69,6 +69,35 @@ $(BUILD)/loden_trim.spice: rtl/loden_trim.sv tools/synth_trim.tcl tools/gates_to
 	mkdir -p $(BUILD)/trim
 	TMPDIR=/tmp yosys -q -c tools/synth_trim.tcl
 	tclsh tools/gates_to_spice.tcl $(BUILD)/trim/loden_trim.v $@
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+# layout/CELL.tcl draws CELL from the kit's generated devices into
+# build/layout/CELL/, which holds CELL.mag, the device cells beside it and
+# CELL.gds. layout-png draws doc/CELL_layout.png from that GDS.
+
+LAYOUTS    := loden_bias
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+layout: $(foreach cell,$(LAYOUTS),$(BUILD)/layout/$(cell)/$(cell).mag)
+
+layout-png: $(foreach cell,$(LAYOUTS),doc/$(cell)_layout.png)
+
+# Magic reads its console after a failing script, so it gets no input and
+# the rule checks for the view itself.
+define layout_rules
+$(BUILD)/layout/$(1)/$(1).mag: layout/$(1).tcl
+	rm -rf $(BUILD)/layout/$(1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $$< </dev/null
+	@test -s $$@ || { echo "magic wrote no layout for $(1)"; exit 1; }
+
+doc/$(1)_layout.png: $(BUILD)/layout/$(1)/$(1).mag tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $(1)
+endef
+
+$(foreach cell,$(LAYOUTS),$(eval $(call layout_rules,$(cell))))
 
 # ----------------------------------------------------------------------------
 # Model corners for block testbenches

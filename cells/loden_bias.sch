@@ -78,10 +78,6 @@ C {devices/lab_pin.sym} 240 170 0 1 {name=l29 lab=rb}
 C {devices/lab_pin.sym} 240 230 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l31 lab=vss}
 T {R_B about 86 kohm, 1.0 uA at tt} 280 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 200 0 0 {name=Cwrb m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 170 0 1 {name=l32 lab=rb}
-C {devices/lab_pin.sym} 480 230 0 1 {name=l33 lab=vss}
-T {wire estimate} 510 190 0 0 0.2 0.2 {}
 T {Start-up} 920 -780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -640 0 0 {name=MPU1 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,10 +160,6 @@ first surge near 4 uA a unit} 1480 -60 0 0 0.2 0.2 {}
 T {MS matches M1, so kick falls once the reference carries more
 than the pull-up current. MS then sits in triode and holds
 MI off with kick below 60 mV.} 920 360 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 240 0 0 {name=Cwkick m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 210 0 1 {name=l70 lab=kick}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l71 lab=vss}
-T {wire estimate} 1230 230 0 0 0.2 0.2 {}
 T {Enable} 1700 -780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -300 0 0 {name=MEP L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +196,3 @@ C {devices/lab_pin.sym} 1980 30 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l86 lab=en_b}
 C {devices/lab_pin.sym} 1980 0 0 1 {name=l87 lab=vss}
 T {holds nbias at vss} 2000 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1720 240 0 0 {name=Cwen m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1720 210 0 1 {name=l88 lab=en}
-C {devices/lab_pin.sym} 1720 270 0 1 {name=l89 lab=vss}
-T {wire estimate} 1750 230 0 0 0.2 0.2 {}
