@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := loden_bias loden_ea loden_pass loden_comp loden_div
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(LEAVES)) $(BUILD)/loden_trim.spice
 
-.PHONY: all netlists setup test unit signoff blocks layout layout-png clean
+.PHONY: all netlists setup test unit signoff blocks crossings layout layout-png clean
 
 all: netlists
 
@@ -40,6 +40,11 @@ signoff: netlists
 	signoff run signoff/loden.toml
 
 netlists: $(NETLISTS) $(patsubst %,$(BUILD)/corner_%.spice,tt ss ff)
+
+# Every testbench at the crossings outside the five corners, outside CI;
+# writes doc/crossings.rst
+crossings: netlists layout
+	tclsh tools/crossings.tcl
 
 # Block testbenches at tt, outside CI
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
