@@ -82,7 +82,7 @@ $(BUILD)/loden_trim.spice: rtl/loden_trim.sv tools/synth_trim.tcl tools/gates_to
 # build/layout/CELL/, which holds CELL.mag, the device cells beside it and
 # CELL.gds. layout-png draws doc/CELL_layout.png from that GDS.
 
-LAYOUTS    := loden_bias
+LAYOUTS    := loden_bias loden_ea
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
