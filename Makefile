@@ -34,10 +34,14 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+# Every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/loden.toml
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 netlists: $(NETLISTS) $(patsubst %,$(BUILD)/corner_%.spice,tt ss ff)
 

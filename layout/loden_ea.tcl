@@ -660,4 +660,5 @@ pin tail  metal2 0 -15.8 11
 
 cellname delete (UNNAMED)
 writeall force
+gds write loden_ea
 quit -noprompt

@@ -68,6 +68,18 @@ test groups-mirror-not-pair {the second-stage mirror M10 is not taken for the pa
          [noise_budget::group_of x1.xcore.xea.xrl2a]
 } -result {pair second_stage load}
 
+test path-extracted {an extracted device keeps its own number} -body {
+    list [noise_budget::device_path onoise_total_r.x1.xcore.xea.x22.x0.rbody] \
+         [noise_budget::device_path onoise_total.m.x1.xcore.xea.x4.msky130_fd_pr__nfet_01v8_lvt] \
+         [noise_budget::device_path onoise_total_r.x1.xcore.xdiv.xr3.x0.rhead] \
+         [noise_budget::device_path onoise_total_rref]
+} -result {x1.xcore.xea.x22 x1.xcore.xea.x4 x1.xcore.xdiv.xr3 rref}
+
+test groups-extracted {devices numbered by extraction form their own group} -body {
+    list [noise_budget::group_of x1.xcore.xea.x41] [noise_budget::group_of x1.xcore.xea.x0.x0] \
+         [noise_budget::group_of x1.xcore.xea.xm10] [noise_budget::group_of x1.xcore.xea.xrs9]
+} -result {amplifier amplifier second_stage second_stage}
+
 test groups-divider {the divider and the reference resistor share one group} -body {
     set result [noise_budget::budget [case unequal_large_first.txt] 300.0]
     format %.3e [dict get $result groups divider]

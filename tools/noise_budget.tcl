@@ -7,10 +7,13 @@ namespace eval noise_budget {
     variable boltzmann 1.380649e-23
 
     # Contributor groups, first match wins. Device paths are matched without
-    # the analysis prefix, for example x1.xcore.xea.xm1.
+    # the analysis prefix, for example x1.xcore.xea.xm1. Magic numbers the
+    # devices of an extracted amplifier (x0, x1, ...), so those are one group
+    # and the split inside it needs a schematic run.
     variable groups {
         pair           {*xea.xm1 *xea.xm2}
         load           {*xea.xrl*}
+        amplifier      {*xea.x[0-9]*}
         divider        {*xdiv.* rref*}
         second_stage   {*xea.* *xbias.* *xtrim.*}
         pass_and_rest  {*}
@@ -143,14 +146,17 @@ proc noise_budget::device_powers {values} {
 proc noise_budget::device_path {name} {
     set path [string range $name [string length onoise_total] end]
     set path [string trimleft $path ._]
+    set kind ""
+    regexp {^([a-z])\.} $path -> kind
     regsub {^[a-z]\.} $path {} path
 
     # The kit's devices are subcircuits holding one primitive, and the
-    # poly resistors a numbered instance with head and body.
+    # poly resistors a numbered instance with head and body. Only that one
+    # level is taken off, because an extracted device is itself numbered.
     set parts [split $path .]
     if {[llength $parts] > 1} {
         set parts [lrange $parts 0 end-1]
-        while {[llength $parts] > 1 && [regexp {^x[0-9]+$} [lindex $parts end]]} {
+        if {$kind eq "r" && [llength $parts] > 1 && [regexp {^x[0-9]+$} [lindex $parts end]]} {
             set parts [lrange $parts 0 end-1]
         }
     }
