@@ -6,8 +6,10 @@
 Loden design notes
 ======================
 
-Each note records a failure met while building the first cut, its cause and
-the fix that was kept. Figures name the run that showed them.
+Each note records a failure met while building the regulator, its cause and
+the fix that was kept. Figures name the run that showed them. Notes 1 to 8
+come from the first cut, notes 9 onwards from the second-stage rework and
+the layouts of loden_ea and loden_bias.
 
 1. Start-up too slow at ss_cold
 ===============================
@@ -93,3 +95,105 @@ temperature, because the poly contact resistance has no temperature
 coefficient in the model while the body has one. Both strings use the same
 res_high_po_1p41 unit with lengths 0.5% apart, and tap 8 holds 1.3999 to
 1.4002 V across the block bench's corners.
+
+9. Crossover spread at fs_hot
+=============================
+
+After the mirror was degenerated (note 10) the 10 kHz rejection at fs_hot
+stayed near 32 dB against an aim of 36 dB at every corner, because the
+crossover there is 0.41 to 0.50 MHz while it reaches 1.5 to 1.7 MHz at ss,
+-40 C with low passives. fs_hot combines fast PMOS and high temperature,
+which shrink the Vsg of M6 and so the first-stage drop, with high
+resistors and a high capacitor. Three attempts were recorded, each run with
+``signoff sim`` of the psrr and stability testbenches at the five corners
+and the crossings ss_cold_low_rc and sf_cold_hv, on a scratch copy of the
+tree with the amplifier's netlist edited by hand (runs not kept):
+
+* M6 W 1 L 4 with 80 kohm source resistors, Cc 5.25 pF: 32.3 dB at
+  fs_hot, 34.5 dB at ss_hot, phase margin 63 degrees at the corners and
+  54.3 degrees at ss_cold_low_rc.
+* M6 W 1.5 L 2 with 60 kohm: 33.0 dB at fs_hot, 36.2 dB at ss_hot, phase
+  margin 58.7 degrees at the corners and 48.7 degrees at ss_cold_low_rc.
+* M6 W 0.5 L 3 with 40 kohm, near its zero-temperature-coefficient point so
+  that the drop holds when hot: 32.8 dB at fs_hot, but M6 leaves saturation
+  at ff, 1.7 V, 85 C (Vds 0.41 V, Vdsat 0.52 V), which is finding F4.
+
+Every step up in gm6 raised the crossover at the fast corners more than at
+fs_hot. The design keeps M6 W 2 L 2 with 70 kohm (32.8 dB at fs_hot,
+36.1 dB at ss_hot, phase margin 58.7 degrees at the corners and 48.5 at
+ss_cold_low_rc), which also cures F4. The aim stays open. A servo target
+that does not follow the PMOS threshold, or a reference that rises with
+temperature, is the place to look next.
+
+10. Mirror noise in the second stage
+====================================
+
+The mirror M9/M10 (nfet_01v8 W 2 L 4 at 1 uA) had about three times the gm
+of M6, so its drain noise, mostly flicker, gave 53% of the output noise at
+tt (finding F1). Source resistors of 250 kohm (res_high_po_0p35, L 275)
+reduce its noise current by about gm9·RS9, which is 5, and the poly has no
+flicker noise in the model. M6 and M8 went to W 2 L 2 with 70 kohm, which
+keeps gm6 near 4 uS at a lower Vdsat. The output noise at fs_hot fell from
+32.0 to 24.4 uVrms, and the pair is now about 70% of it (noise testbench,
+``signoff sim`` at the five corners, scratch copy as in note 9).
+
+11. Device probes lost in an extracted netlist
+==============================================
+
+The startup testbench read the reference current and the start-up
+injector as device currents (@m.x1.xcore.xbias.xm3...). An extracted
+netlist numbers its devices (x0, x1, ...), so those probes find nothing.
+The reference is now read as the voltage across R_B (the net rb keeps its
+name), and the injector through two replicas outside the IP: a unit PMOS
+on pbias and a copy of the injector on kick, each drawing from a bench
+source.
+
+12. Averaging a chattering current
+==================================
+
+The first replica probes read the injector at 2.2% of the reference at
+tt, where the device itself carries 6e-14 A. The probe current chatters by
+about 35 nA from time step to time step with a mean near zero, and the
+testbench averaged its magnitude. It now averages the signed current, which
+gives 1.2 pA, the leakage of the replica's drain junction.
+
+13. Disabled output at 50 uA
+============================
+
+With the startup testbench loaded by 28 kohm as well as 1.4 kohm, the
+disabled output at ff_hot sits at 0.118 V, above the 0.1 V of the
+output_disabled row, because the pass device leaks about 8 uA (finding
+F6). The row is judged at 1 mA as before, and the values at 50 uA and 5 mA
+are printed under their own names.
+
+14. Magic layout scripts
+========================
+
+Four faults were met while drawing loden_bias and loden_ea by script.
+Metal painted over a contact cut replaces the cut, so vias vanished and the
+first extraction of loden_bias had 42 nets against 13. Every cut is now
+collected and painted after all metal. Port labels placed on a via were
+moved by Magic to the contact layer, so labels sit on bare metal away from
+cuts. Magic's ``load`` read the previous loden_ea.mag, so a second run drew
+over the first, and the script now empties its folder. Magic exits with
+status 0 after an error in a script, so the make rule checks that the view
+was written.
+
+15. Pair dummies kept by LVS
+============================
+
+With M1 and M2 in ABBA/BAAB rows of shared diffusion, each row ended on a
+drain, so the dummies had drain and source on out1 and their gates on
+vss. LVS keeps such a device, since a dummy is dropped only when its
+drain, gate and source are one net, and tying its gate to out1 would load
+that node. The rows are drawn AABB over BBAA instead, which is still a
+common centroid in both axes and ends each row on the source, so the
+dummies are tied to src.
+
+16. Snake resistor length
+=========================
+
+RS9 and RS10 (L 275) are drawn by the kit's generator as four-finger
+snakes. With fingers of 68.75 um, Magic extracted 271.2 um, 1.4% short,
+because each bend counts about 1.26 um short, and LVS allows 1%. The
+fingers are 69.7 um long, on the 10 nm grid, which extracts 275.03 um.

@@ -123,3 +123,93 @@ covers it.
        vss.
      - trim bench, trim_up_pct and trim_down_pct (rows trim_up and
        trim_down)
+
+2. Review of the first cut
+==========================
+
+The first cut was run at eleven corners beyond the four then locked, in six
+dynamic cases, and its noise, stability and rejection figures were
+reproduced by other methods. No binding row was missed. The findings all
+pointed at the second stage (M6, M8, M9, M10) and the tail it sets, and
+the second stage was reworked before the amplifier was drawn. The rework
+degenerates M6, M8 and their servo copies with 70 kohm source resistors,
+moves them to W/L 1, degenerates the mirror M9/M10 with 250 kohm, and cuts
+Cc to 5.25 pF. It adds no loop and no block, so no further review of the
+plan was run.
+
+Figures after the fix come from ``signoff run signoff/loden.toml`` on
+commit fbd0629 (extracted amplifier and bias) and from ``make crossings``
+(doc/crossings.rst), except where a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - The mirror M9/M10 has about three times the gm of M6, so its noise
+       current, mostly flicker, sets 53% of the output noise at tt and 58%
+       at ff_hot. noise_stretch was missed at ff_hot (29.0 uVrms), ss_hot,
+       fs_hot (32.0) and two crossings.
+     - serious
+     - RS9 and RS10 divide the mirror's noise current by gm9·RS9, and RS6,
+       RS8 hold gm6 near 4 uS with a wider M6. The pair now gives about 70%
+       of the noise. Worst output noise is 24.4 uVrms (fs_hot), so
+       noise_stretch is met at every corner.
+     - noise bench, rows noise and noise_stretch at every corner
+   * - F2
+     - M10 pulls only about 1.3 uA from pg against 7 pF, so pg slews at
+       0.15 to 0.19 V/us. Start-up took 16.3 to 17.4 us at ss_cold, a
+       release from 5 mA to 50 uA overshot 227 mV at ss_hot, and a 100 us
+       supply ramp overshot to 1.446 V at ff_hot.
+     - serious
+     - With degeneration the pull on pg grows linearly with the steer of
+       the pair, and Cc is 5.25 pF. Start-up is 14.1 us at worst (ss_cold,
+       5 mA, after the second enable), the release overshoots 219 mV at
+       worst (fs_hot) and the ramp peaks at 1.437 V (fs_hot).
+     - startup bench at 50 uA, 1 mA and 5 mA and after a second enable
+       (rows startup and startup_mismatch); release and supply ramp cases
+       in doc/crossings.rst
+   * - F3
+     - The servo makes the drop across RL equal the Vsg of M6, which falls
+       when hot and with fast PMOS, so the tail and gm1 fall with it and
+       the crossover spans 0.40 to 1.46 MHz. psrr_10k was 31.9 dB at
+       fs_hot.
+     - moderate
+     - Not fixed. Three recorded attempts (doc/design_notes.rst, note 9)
+       left psrr_10k at 32.3 to 33.0 dB at fs_hot against the aim of
+       36 dB, because the crossover there follows the smaller drop, the
+       high resistors and the high capacitor together. The binding row
+       (30 dB) holds at every corner and crossing.
+     - rows psrr_10k and phase_margin at every corner; doc/crossings.rst
+   * - F4
+     - M6 (W/L 1/6) needs a Vdsat of 0.55 V and leaves saturation at ff,
+       1.7 V, 85 C and 50 uA, where its Vds is 0.46 V and the DC loop gain
+       falls to 44.9 dB.
+     - moderate
+     - M6 is W 2 L 2, with a Vdsat of 0.24 V against a Vds of 0.38 V at
+       that crossing (operating point of the schematic in a scratch
+       ngspice run, not kept). The DC loop gain there is 57.5 dB at
+       50 uA (``signoff sim`` of the stability bench at that crossing,
+       schematic netlists of commit 4027549).
+     - stability bench at the crossing ff_hot_lv, doc/crossings.rst
+   * - F5
+     - Rejection at 100 kHz equals the loop gain at 100 kHz, because with
+       the loop open Cc holds pg to vout and the output follows the
+       supply.
+     - minor
+     - Not for this stage. The stretch row psrr_100k stays missed, 13 dB
+       at worst.
+     - row psrr_100k (stretch)
+   * - F6
+     - The disabled pass device leaks, about 8 uA at ff_hot. The output
+       sits at 11.8 mV on 1.4 kohm, and at 0.23 V with no external load.
+     - minor
+     - Not for this stage. The output_disabled row is judged at 1 mA; the
+       startup bench also prints the disabled output at 50 uA
+       (vout_off_50u_v, 0.118 V at ff_hot) and at 5 mA, unjudged.
+     - startup bench, row output_disabled and vout_off_50u_v
