@@ -14,7 +14,7 @@ import klayout.lay as lay
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PROPERTIES = f"{PDK_ROOT}/sky130A/libs.tech/klayout/tech/sky130A.lyp"
-IMAGE_WIDTH = 1800
+IMAGE_SIDE = 1800    # longer side, pixels
 MARGIN_UM = 1.0
 
 # Drawn layers shown, as GDS layer/datatype
@@ -56,10 +56,12 @@ def main():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 
     box = view.active_cellview().cell.dbbox().enlarged(MARGIN_UM, MARGIN_UM)
-    height = max(200, int(IMAGE_WIDTH * box.height() / box.width()))
+    scale = IMAGE_SIDE / max(box.width(), box.height())
+    width = max(200, int(scale * box.width()))
+    height = max(200, int(scale * box.height()))
     view.zoom_box(box)
-    view.save_image(png, IMAGE_WIDTH, height)
-    print(f"wrote {png}, {IMAGE_WIDTH} x {height}")
+    view.save_image(png, width, height)
+    print(f"wrote {png}, {width} x {height}")
 
 
 if __name__ == "__main__":

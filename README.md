@@ -7,12 +7,13 @@ sensor. Its headline figure is output noise, at most 45 uVrms from 10 Hz to
 100 kHz.
 
 The error amplifier loads its NMOS input pair with res_high_po resistors
-instead of a current mirror. With gm1·RL near 16 the resistors add about a
-fortieth of the pair's own noise power, where a mirror load adds about as
-much as the pair. A pair of long PMOS devices (M6 and M8) with an NMOS
-mirror drives the pass gate, a common-mode servo sets the first-stage tail,
-and Miller compensation from the output to the pass gate sets the dominant
-pole.
+instead of a current mirror. With gm1·RL near 13 the resistors add under a
+twentieth of the pair's own noise power, where a mirror load adds about as
+much as the pair. A pair of source-degenerated PMOS devices (M6 and M8)
+with a degenerated NMOS mirror drives the pass gate, a common-mode servo
+sets the first-stage tail, and Miller compensation from the output to the
+pass gate sets the dominant pole. The amplifier and the bias reference are
+drawn in Magic and simulated from their extracted layouts.
 
 ## 1. Block diagram
 
@@ -40,13 +41,13 @@ The blocks are listed below.
 
 | Cell | View | Function |
 |---|---|---|
-| loden_bias | cells/loden_bias.sch | Beta-multiplier reference, 1 uA units, start-up sensed by a diode-type device, enable |
-| loden_ea | cells/loden_ea.sch | Resistor-loaded pair, M6/M8 second stage with NMOS mirror, common-mode tail servo, pg pull-up while disabled |
+| loden_bias | cells/loden_bias.sch, layout/loden_bias.tcl | Beta-multiplier reference, 1 uA units, start-up sensed by a diode-type device, enable |
+| loden_ea | cells/loden_ea.sch, layout/loden_ea.tcl | Resistor-loaded pair, M6/M8 second stage with 70 kohm source resistors, NMOS mirror with 250 kohm source resistors, common-mode tail servo, pg pull-up while disabled |
 | loden_pass | cells/loden_pass.sch | pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers |
-| loden_comp | cells/loden_comp.sch | Cc of 7 pF (cap_mim_m3_1) in series with Rz of 2 kohm (res_high_po) |
+| loden_comp | cells/loden_comp.sch | Cc of 5.25 pF (cap_mim_m3_1) in series with Rz of 2 kohm (res_high_po) |
 | loden_div | cells/loden_div.sch | 47 kohm res_high_po divider, 16 taps, transmission gates to fb |
 | loden_trim | rtl/loden_trim.sv | Tap decoder and enable buffer, synthesised onto sky130_fd_sc_hd and simulated as transistors |
-| loden_core, loden | netlist/loden.spice | Top level with wire estimates |
+| loden_core, loden | netlist/loden.spice | Top level with estimated wires between blocks |
 
 The trim code is two's complement, and the output rises with the signed
 code. Code 0000 selects tap 8 (sel8), code -8 selects sel0 nearest vout,
@@ -54,71 +55,99 @@ and code +7 selects sel15 nearest vss.
 
 ## 2. Results
 
-The table gives every locked row from `signoff run signoff/loden.toml` on
-commit d489032, which ended SIGNOFF OPEN. Every figure comes from the
-schematic netlists (transistors with junction areas and estimated wire
-loads), at the four corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 85 C) and ff_hot (1.95 V, 85 C). Nothing is extracted from a
-layout yet.
+The table gives the worst value of every locked row at each of the five
+corners, from `signoff run signoff/loden.toml` on commit fbd0629, which
+ended SIGNOFF OPEN with 27 of 33 rows met and the six rows of the model,
+the logic and the flow open on the pending list. The amplifier (loden_ea) and the bias
+reference (loden_bias) are simulated from their extracted layouts with
+wiring capacitance. The divider, pass device, compensation and trim logic
+are schematic netlists with junction areas, and the wires between blocks
+are estimates in netlist/loden.spice. The corners are tt (1.8 V, 27 C),
+ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V, 85 C, high), ff_hot
+(1.95 V, 85 C, low) and fs_hot (fs, 1.7 V, 85 C, high).
 
-| Row | Limit | tt | Worst | Corner of worst |
-|---|---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 uVrms | 24.3 | 29.0 | ff_hot |
-| Output noise, stretch | at most 25 uVrms | 24.3 | 29.0 (missed) | ff_hot |
-| Dropout at 5 mA | at most 250 mV | 93.8 | 106.4 | ss_cold |
-| Phase margin, 50 uA to 5 mA | at least 45 deg | 63.9 | 63.9 | tt |
-| Supply rejection, 10 kHz, 5 mA | at least 30 dB | 37.9 | 34.1 | ss_hot |
-| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 dB | 18.0 | 14.3 (missed) | ss_hot |
-| Load step undershoot | at most 250 mV | 56.5 | 83.0 | ss_hot |
-| Load step overshoot | at most 250 mV | 81.3 | 125.9 | ss_hot |
-| Load step settling to 1% | at most 10 us | 1.42 | 1.75 | ss_hot |
-| Start-up to 1% | at most 20 us | 10.4 | 16.3 | ss_cold |
-| Reference start to 90% | at most 20 us | 0.37 | 0.55 | ss_hot |
-| Quiescent current, no load | at most 120 uA | 48.1 | 48.1 | tt only |
-| Output at 1 mA, typical | 1.386 to 1.414 V | 1.4004 | 1.4004 | tt only |
-| Output at 50 uA, 1 mA, 5 mA | 1.379 to 1.421 V | 1.4004 | 1.4054 | ff_hot |
-| Output at 1 mA, mismatch, 20 samples | 1.372 to 1.428 V (3 sigma) | 1.3939 to 1.4082 | | tt only |
-| Model against transistors | at most 3 dB | not built | | |
-| Trim logic bench, reset test, flow | | not built | | |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|---|
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 | uVrms | 18.1 | 14.6 | 21.8 | 21.2 | 24.4 |
+| Output noise, stretch | at most 25 | uVrms | 18.1 | 14.6 | 21.8 | 21.2 | 24.4 |
+| Dropout at 5 mA | at most 250 | mV | 117.4 | 126.4 | 129.8 | 110.0 | 108.4 |
+| Phase margin, 50 uA to 5 mA | at least 45 | deg | 58.6 | 57.3 | 60.0 | 60.5 | 68.5 |
+| Supply rejection, 10 kHz, 5 mA | at least 30 | dB | 39.8 | 40.8 | 36.1 | 39.3 | 32.7 |
+| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 | dB | 19.9 | 20.9 | 16.2 | 19.4 | 13.0 |
+| Load step undershoot | at most 250 | mV | 49.2 | 41.0 | 72.8 | 56.7 | 91.5 |
+| Load step overshoot | at most 250 | mV | 66.5 | 56.7 | 99.7 | 76.1 | 127.3 |
+| Load step settling to 1% | at most 10 | us | 1.25 | 1.24 | 1.45 | 1.28 | 1.75 |
+| Start-up to 1% | at most 20 | us | 9.29 | 14.2 | 11.0 | 6.13 | 11.1 |
+| Reference start to 90% | at most 20 | us | 0.51 | 0.552 | 0.752 | 0.454 | 0.658 |
+| Quiescent current, no load | at most 120 | uA | 45.7 |  |  |  |  |
+| Output at 1 mA, typical | 1.386 to 1.414 | V | 1.4001 |  |  |  |  |
+| Output at 50 uA, 1 mA, 5 mA | 1.379 to 1.421 | V | 1.3998 to 1.4003 | 1.3997 to 1.4001 | 1.3996 to 1.4003 | 1.4002 to 1.4019 | 1.3996 to 1.4009 |
 
-The project adds rows of its own, all met at every corner in the same run:
-trim range (+2.15% and -2.35% at worst) with steps of at most 0.313%, servo
-phase margin of at least 70.6 degrees, start-up injector current below
-0.001% of the reference current, output below 12 mV while disabled, and
-start-up targets taken from the enabled operating point (case S1 of the
-design review).
+The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3939
+to 1.4069 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
+model, the trim logic's bench and reset test, and the flow rows are not
+built yet. The stretch row of 28 dB at 100 kHz is missed (13.0 dB at
+fs_hot) and gates nothing. The 10 kHz rejection at fs_hot, 32.7 dB, meets
+its row but not the design aim of 36 dB (doc/design_notes.rst, note 9).
+
+The project rows of the same run are all met at every corner: trim range
+of +2.15% and -2.34% at worst with steps of at most 0.313%, servo phase
+margin of at least 75.3 degrees, start-up injector current below 0.0004%
+of the reference current, output below 12 mV while disabled at 1 mA,
+start-up judged against the enabled operating point, and start-up after
+each enable at three loads with 10 mismatch samples (9.88 us at worst).
+
+The drawn blocks are signed off in their own configurations, both of which
+end SIGNOFF PASS with zero DRC errors and an LVS match. The figures below
+come from the extracted layouts, in `signoff run signoff/loden_ea.toml`
+and `signoff run signoff/loden_bias.toml` on commit a9cedf1.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Amplifier noise at its input, 10 Hz to 100 kHz (uVrms) | at most 28.9 | 10.8 | 8.42 | 13.0 | 12.9 | 14.9 |
+| Bias reference at 90% after enable (us) | at most 20 | 0.426 | 0.458 | 0.639 | 0.388 | 0.566 |
+
+loden_ea takes 11,841 um² and loden_bias 2,498 um². Their layouts are
+shown in doc/loden_ea_layout.png and doc/loden_bias_layout.png.
 
 The noise budget (tools/noise_budget.tcl, run after the noise testbench)
-splits the 24.3 uVrms at tt as follows: second stage and servo 54.8%, input
-pair 35.9%, divider with its switches and the 1 kohm reference resistor
-8.3%, load resistors 1.0%, pass device and the rest under 0.01%. The
-second-stage mirror M9/M10 alone gives 53%. The kit's res_high_po model has
+groups the devices of the extracted amplifier together, because extraction
+numbers them afresh. `signoff sim signoff/loden.toml noise --corner tt
+--schematic` on commit a9cedf1 splits the 18.06 uVrms at tt as follows:
+input pair 71.7%, divider with its switches and the 1 kohm reference
+resistor 15.0%, second stage, servo and bias 10.7%, load resistors 2.7%,
+pass device and the rest under 0.01%. The kit's res_high_po model has
 thermal noise and no flicker noise.
 
 ## 3. Open items
 
 signoff/pending lists every row not yet met and every part not built yet:
 the real-number model, the trim logic's bench, reset test and flow, the
-layouts of loden_ea and loden_bias, the datasheet and the planted faults.
-The stretch rows (noise at most 25 uVrms and 28 dB of rejection at 100 kHz)
-are printed and gate nothing. The crossings outside the four corners (for
-example ff at 1.7 V and 85 C) have been run only on the block testbenches of
-loden_bias, loden_pass and loden_div, not on the whole regulator.
+datasheet, and the two planted faults that need the model and the logic.
+The planted circuit fault (tests/faults/pass_width.patch, caught by the
+vout rows) and the planted layout fault (tests/faults/bias_track_short.patch,
+caught by LVS) are built. `make crossings` runs every testbench at eight
+crossings outside the five corners and writes doc/crossings.rst. Findings
+F1 to F6 of the review of the first cut are in doc/design_review.rst, with
+F3, F5 and F6 still open.
 
 ## 4. Use
 
 `signoff`, the project's sign-off tool, must be installed, with xschem,
-Yosys, ngspice and the sky130A kit under PDK_ROOT. Only a last line of
+Yosys, ngspice, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
 every failure is on the pending list.
 
 ```
 make setup    # distribution packages, and a check that the tools are present
-make test     # netlists, tcltest cases, then signoff run signoff/loden.toml
+make test     # netlists, layouts, tcltest cases, then signoff run on every configuration
 ```
 
-`make` alone builds every netlist into build/, and `make blocks` runs the
-block testbenches under benches/blocks at tt. While designing, one
+`make` alone builds every netlist into build/, `make layout` the layouts
+into build/layout/, `make layout-png` the layout pictures in doc/, and
+`make blocks` runs the block testbenches under benches/blocks at tt.
+`make crossings` runs every testbench at the crossings outside the five
+corners and writes doc/crossings.rst. While designing, one
 testbench runs at one corner with
 `signoff sim signoff/loden.toml BENCH --corner tt`.
 
@@ -129,8 +158,9 @@ testbench runs at one corner with
 | cells/ | xschem leaf schematics |
 | netlist/ | loden.spice, the top level |
 | rtl/ | loden_trim.sv |
-| benches/ | ngspice testbenches, and block testbenches under blocks/ |
-| tools/ | noise_budget.tcl, synth_trim.tcl, gates_to_spice.tcl |
-| tests/ | tcltest cases, with inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits, the pending list |
-| doc/ | design review and design notes |
+| benches/ | ngspice testbenches, block testbenches under blocks/, and the cases outside the load step under extra/ |
+| layout/ | Magic Tcl scripts of loden_ea and loden_bias |
+| tools/ | noise_budget.tcl, synth_trim.tcl, gates_to_spice.tcl, crossings.tcl, layout_png.py |
+| tests/ | tcltest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | configurations, the locked limits, the pending list |
+| doc/ | design review, design notes, crossings and layout pictures |
