@@ -38,6 +38,7 @@ deck = "benches/extra/release.sp"
 [[bench]]
 name = "supply_ramp"
 deck = "benches/extra/supply_ramp.sp"
+as_printed = ["ramp_overshoot_mv"]
 
 [[spec]]
 name   = "release_overshoot"
@@ -103,14 +104,15 @@ proc table_rows {path} {
     return $rows
 }
 
+# signoff sim exits non-zero where a row is missed or not measured, which
+# its table records, so only a run that left no table is an error.
 proc run_corner {config corner names out} {
     global cores
     set log $out.log
     file delete -force $out
     if {[catch {exec signoff sim $config {*}$names --corner $corner \
                     -j $cores --samples 0 --out $out >& $log}]} {
-        puts stderr [read_text $log]
-        error "signoff sim failed at $corner, see $log"
+        puts "crossings: signoff sim reported a failure at $corner, see $log"
     }
     return [table_rows [file join $out spec table.md]]
 }
@@ -121,6 +123,13 @@ proc run_corner {config corner names out} {
 
 cd $root
 file mkdir $work
+
+set commit [string trim [exec git rev-parse --short HEAD]]
+set dirty  [string trim [exec git status --porcelain --untracked-files=no]]
+set commit_text $commit
+if {$dirty ne ""} {
+    append commit_text " with uncommitted changes"
+}
 
 set limits [read_text signoff/loden.limits.toml]
 foreach {name process vdd temp passives} $crossings {
@@ -207,13 +216,6 @@ proc list_table {header rows} {
         }
     }
     return $text
-}
-
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty  [string trim [exec git status --porcelain --untracked-files=no]]
-set commit_text $commit
-if {$dirty ne ""} {
-    append commit_text " with uncommitted changes"
 }
 
 set crossing_rows {}
