@@ -139,7 +139,9 @@ plan was run.
 
 Figures after the fix come from ``signoff run signoff/loden.toml`` on
 commit fbd0629 (extracted amplifier and bias) and from ``make crossings``
-(doc/crossings.rst), except where a row names another run.
+on commit 566bad2 (doc/crossings.rst), except where a row names another
+run. Every binding row holds at the eight crossings, where the least phase
+margin is 46.9 degrees (ss_cold_low_rc).
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +171,8 @@ commit fbd0629 (extracted amplifier and bias) and from ``make crossings``
      - serious
      - With degeneration the pull on pg grows linearly with the steer of
        the pair, and Cc is 5.25 pF. Start-up is 14.1 us at worst (ss_cold,
-       5 mA, after the second enable), the release overshoots 219 mV at
-       worst (fs_hot) and the ramp peaks at 1.437 V (fs_hot).
+       5 mA, after the second enable), the release overshoots 220 mV at
+       worst (fs_hot) and the ramp overshoots 37 mV (fs_hot).
      - startup bench at 50 uA, 1 mA and 5 mA and after a second enable
        (rows startup and startup_mismatch); release and supply ramp cases
        in doc/crossings.rst
@@ -193,9 +195,9 @@ commit fbd0629 (extracted amplifier and bias) and from ``make crossings``
      - moderate
      - M6 is W 2 L 2, with a Vdsat of 0.24 V against a Vds of 0.38 V at
        that crossing (operating point of the schematic in a scratch
-       ngspice run, not kept). The DC loop gain there is 57.5 dB at
-       50 uA (``signoff sim`` of the stability bench at that crossing,
-       schematic netlists of commit 4027549).
+       ngspice run, not kept). The DC loop gain there is 57.6 dB at the
+       lowest of the four loads (stability testbench in ``make
+       crossings``, build/crossings/ff_hot_lv.log, not kept).
      - stability bench at the crossing ff_hot_lv, doc/crossings.rst
    * - F5
      - Rejection at 100 kHz equals the loop gain at 100 kHz, because with
