@@ -147,8 +147,7 @@ proc noise_budget::device_path {name} {
     set path [string range $name [string length onoise_total] end]
     set path [string trimleft $path ._]
     set kind ""
-    regexp {^([a-z])\.} $path -> kind
-    regsub {^[a-z]\.} $path {} path
+    regexp {^([a-z])\.(.*)$} $path -> kind path
 
     # The kit's devices are subcircuits holding one primitive, and the
     # poly resistors a numbered instance with head and body. Only that one
