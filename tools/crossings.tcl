@@ -6,7 +6,7 @@
 set root      [file normalize [file join [file dirname [info script]] ..]]
 set work      build/crossings
 set output    doc/crossings.rst
-set cores     8
+set cores     [exec nproc]
 
 # ----------------------------------------------------------------------------
 # Crossings
