@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := loden_bias loden_ea loden_pass loden_comp loden_div
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(LEAVES)) $(BUILD)/loden_trim.spice
 
-.PHONY: all netlists setup test unit signoff blocks crossings layout layout-png clean
+.PHONY: all netlists setup test unit signoff blocks crossings logic layout layout-png clean
 
 all: netlists
 
@@ -78,6 +78,11 @@ $(BUILD)/loden_trim.spice: rtl/loden_trim.sv tools/synth_trim.tcl tools/gates_to
 	mkdir -p $(BUILD)/trim
 	TMPDIR=/tmp yosys -q -c tools/synth_trim.tcl
 	tclsh tools/gates_to_spice.tcl $(BUILD)/trim/loden_trim.v $@
+
+# Trim logic testbenches in Icarus on the RTL and the gate netlist, outside
+# signoff; logs go to build/logic/
+logic: $(BUILD)/loden_trim.spice
+	tclsh benches/logic/logic_bench.tcl -dir $(BUILD)/logic
 
 # ----------------------------------------------------------------------------
 # Layouts
