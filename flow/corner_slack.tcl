@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# corner_slack.tcl  worst slack of each corner as finish metrics
+# ----------------------------------------------------------------------------
+
+# The stock metrics hold only the worst slack over all corners
+foreach corner $::env(CORNERS) {
+    utl::metric_float "timing__setup__ws__corner:$corner" [worst_slack -max -corner $corner]
+    utl::metric_float "timing__hold__ws__corner:$corner" [worst_slack -min -corner $corner]
+}
