@@ -10,20 +10,21 @@ BUILD    := build
 LEAVES   := loden_bias loden_ea loden_pass loden_comp loden_div
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(LEAVES)) $(BUILD)/loden_trim.spice
 
-.PHONY: all netlists setup test unit signoff blocks crossings layout layout-png clean
+.PHONY: all netlists setup test unit signoff blocks crossings flow layout layout-png clean
 
 all: netlists
 
 # ----------------------------------------------------------------------------
 # Set-up and checks
 # ----------------------------------------------------------------------------
-# The EDA tools (xschem, Yosys, ngspice, signoff) come with the machine and
-# the process kit under PDK_ROOT; setup adds the distribution packages.
+# The EDA tools (xschem, Yosys, ngspice, OpenROAD, signoff) come with the
+# machine and the process kit under PDK_ROOT; setup adds the distribution
+# packages.
 
-APT_PACKAGES := make tcl8.6 coreutils
+APT_PACKAGES := make tcl8.6 tcllib coreutils
 
 setup:
-	@for tool in xschem yosys ngspice magic netgen signoff; do \
+	@for tool in xschem yosys ngspice magic netgen openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "no $(PDK) under $(PDK_ROOT)"; exit 1; }
 	apt-get update -qq
@@ -78,6 +79,10 @@ $(BUILD)/loden_trim.spice: rtl/loden_trim.sv tools/synth_trim.tcl tools/gates_to
 	mkdir -p $(BUILD)/trim
 	TMPDIR=/tmp yosys -q -c tools/synth_trim.tcl
 	tclsh tools/gates_to_spice.tcl $(BUILD)/trim/loden_trim.v $@
+
+# Stock OpenROAD flow on the trim logic, in build/flow
+flow:
+	tclsh flow/flow.tcl -work $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Layouts
