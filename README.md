@@ -85,10 +85,11 @@ ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V, 85 C, high), ff_hot
 
 The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3939
 to 1.4069 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
-model, the trim logic's bench and reset test, and the flow rows are not
-built yet. The stretch row of 28 dB at 100 kHz is missed (13.0 dB at
-fs_hot) and gates nothing. The 10 kHz rejection at fs_hot, 32.7 dB, meets
-its row but not the design aim of 36 dB (doc/design_notes.rst, note 9).
+model and the trim logic's bench and reset test are not built yet, and
+the flow rows are given below from their own run. The stretch row of 28 dB
+at 100 kHz is missed (13.0 dB at fs_hot) and gates nothing. The 10 kHz
+rejection at fs_hot, 32.7 dB, meets its row but not the design aim of
+36 dB (doc/design_notes.rst, note 9).
 
 The project rows of the same run are all met at every corner: trim range
 of +2.15% and -2.34% at worst with steps of at most 0.313%, servo phase
@@ -96,6 +97,25 @@ margin of at least 75.3 degrees, start-up injector current below 0.0004%
 of the reference current, output below 12 mV while disabled at 1 mA,
 start-up judged against the enabled operating point, and start-up after
 each enable at three loads with 10 mismatch samples (9.88 us at worst).
+
+The trim logic goes through the stock OpenROAD flow for sky130hd
+(flow/config.mk). Synthesis maps it to 29 cells (173 um²). The die is 60
+by 60 um with a core of 39.56 by 38.08 um (86 sites by 14 rows), and the
+routed block holds 65 cells (405 um², 27% of the core), of which 23 are
+port buffers and 16 are taps. A 20 ns virtual clock times the static pins
+with 4 ns outside at each end and a 5% derate, at the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The flow rows from
+`signoff sim signoff/loden.toml flow --corner tt` on commit af9e3b9, which
+takes about one minute on two cores, are given below.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Worst setup slack, slow and fast corners | at least 0 ns | 9.819 ns |
+| Worst hold slack, slow and fast corners | at least 0 ns | 8.430 ns |
+| Detailed-route violations | at most 0 | 0 |
+
+The setup slack is set at the slow corner (11.24 ns at the fast one), and
+the hold slack at the fast corner (9.20 ns at the slow one).
 
 The drawn blocks are signed off in their own configurations, both of which
 end SIGNOFF PASS with zero DRC errors and an LVS match. The figures below
@@ -122,7 +142,7 @@ thermal noise and no flicker noise.
 ## 3. Open items
 
 signoff/pending lists every row not yet met and every part not built yet:
-the real-number model, the trim logic's bench, reset test and flow, the
+the real-number model, the trim logic's bench and reset test, the
 datasheet, and the two planted faults that need the model and the logic.
 The planted circuit fault (tests/faults/pass_width.patch, caught by the
 vout rows) and the planted layout fault (tests/faults/bias_track_short.patch,
@@ -134,7 +154,8 @@ F3, F5 and F6 still open.
 ## 4. Use
 
 `signoff`, the project's sign-off tool, must be installed, with xschem,
-Yosys, ngspice, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. Only a last line of
+Yosys, ngspice, Magic, Netgen, KLayout, OpenROAD-flow-scripts under
+FLOW_HOME and the sky130A kit under PDK_ROOT. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
 every failure is on the pending list.
 
@@ -147,8 +168,9 @@ make test     # netlists, layouts, tcltest cases, then signoff run on every conf
 into build/layout/, `make layout-png` the layout pictures in doc/, and
 `make blocks` runs the block testbenches under benches/blocks at tt.
 `make crossings` runs every testbench at the crossings outside the five
-corners and writes doc/crossings.rst. While designing, one
-testbench runs at one corner with
+corners and writes doc/crossings.rst. `make flow` runs the OpenROAD flow
+on the trim logic in build/flow and prints its slacks and routing
+violations. While designing, one testbench runs at one corner with
 `signoff sim signoff/loden.toml BENCH --corner tt`.
 
 ## 5. Files
@@ -160,6 +182,7 @@ testbench runs at one corner with
 | rtl/ | loden_trim.sv |
 | benches/ | ngspice testbenches, block testbenches under blocks/, and the cases outside the load step under extra/ |
 | layout/ | Magic Tcl scripts of loden_ea and loden_bias |
+| flow/ | OpenROAD flow configuration, SDC and run script of loden_trim |
 | tools/ | noise_budget.tcl, synth_trim.tcl, gates_to_spice.tcl, crossings.tcl, layout_png.py |
 | tests/ | tcltest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits, the pending list |
