@@ -5,8 +5,8 @@
 current_design loden_trim
 
 # Virtual clock
-# The block has no clock, and en and trim only change while the regulator
-# settles, so a 20 ns virtual clock with no source bounds every pin path.
+# The block has no clock and its pins are static, so a 20 ns virtual clock
+# with no source bounds every path from pin to pin.
 set period 20.0
 create_clock -name trim_clock -period $period
 
