@@ -109,7 +109,6 @@ if {[catch {params::trim_rule $ratios} rule]} {
 
 set vout_op [dict get $regulator vout_v]
 set model [dict create \
-    step_s        1e-9 \
     gm_ea_s       [dict get $amplifier gm_ea_s] \
     pole_ea_hz    [dict get $amplifier pole_ea_hz] \
     go_ea_s       [dict get $amplifier go_ea_s] \

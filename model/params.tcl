@@ -38,6 +38,26 @@ proc params::figures {text names} {
     return $found
 }
 
+# Every value printed under one name, in order, for decks that print a
+# figure once a load
+proc params::figure_values {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(.*?)\s*$} $line -> found value]
+            || $found ne $name} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "figure $name is not a number: '$value'"
+        }
+        lappend values [expr {double($value)}]
+    }
+    if {[llength $values] == 0} {
+        error "figure $name is missing"
+    }
+    return $values
+}
+
 # ----------------------------------------------------------------------------
 # Tone amplitude
 # ----------------------------------------------------------------------------
@@ -119,6 +139,76 @@ proc params::rejection_db {times supply output frequency} {
         error "tone not found in the samples"
     }
     return [expr {20.0 * log10($ripple_in / $ripple_out)}]
+}
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+# Columns "time value" of a waveform file
+proc params::read_waveform {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set times {}
+    set values {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "garbled waveform line '$line'"
+        }
+        lappend times [lindex $line 0]
+        lappend values [lindex $line 1]
+    }
+    if {[llength $times] < 2} {
+        error "waveform $path holds fewer than two samples"
+    }
+    return [list $times $values]
+}
+
+# mean, min or max of the samples with from <= time <= to
+proc params::window {times values from to kind} {
+    set kept {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend kept $value
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "no samples from $from to $to"
+    }
+    switch -- $kind {
+        mean    { return [expr {[tcl::mathop::+ {*}$kept] / [llength $kept]}] }
+        min     { return [tcl::mathfunc::min {*}$kept] }
+        max     { return [tcl::mathfunc::max {*}$kept] }
+        default { error "unknown window statistic $kind" }
+    }
+}
+
+# Time after from when the value last leaves target +- band before to; from
+# itself if it never leaves. A value still outside at the end has not
+# settled.
+proc params::settle_time {times values target band from to} {
+    set last $from
+    set outside 0
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        set outside [expr {abs($value - $target) > $band}]
+        if {$outside} {
+            set last $time
+        }
+    }
+    if {$outside} {
+        error "not settled within $band of $target by $to"
+    }
+    return [expr {$last - $from}]
 }
 
 # ----------------------------------------------------------------------------

@@ -40,6 +40,50 @@ test figures-twice {a figure printed twice fails} -body {
     params::figures "a = 1\na = 2\n" {a}
 } -returnCodes error -result {figure a is printed twice}
 
+test figure-values-order {a figure printed once a load keeps its order} -body {
+    params::figure_values "startup_us = 8.7\nx = 1\nstartup_us = 9.3\n" startup_us
+} -result {8.7 9.3}
+
+test figure-values-missing {a figure never printed fails} -body {
+    params::figure_values "x = 1\n" startup_us
+} -returnCodes error -result {figure startup_us is missing}
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+test window-known {mean, min and max of a window} -body {
+    lassign [params::read_waveform [case model_step.txt]] times values
+    list [format %.4f [params::window $times $values 0 1e-6 mean]] \
+         [params::window $times $values 1e-6 4e-6 min] \
+         [params::window $times $values 2e-6 6e-6 max]
+} -result {1.4000 1.30 1.40}
+
+test window-empty {a window with no samples fails} -body {
+    lassign [params::read_waveform [case model_step.txt]] times values
+    params::window $times $values 7e-6 8e-6 mean
+} -returnCodes error -result {no samples from 7e-6 to 8e-6}
+
+test settle-known {settling within 1% is timed from the edge} -body {
+    lassign [params::read_waveform [case model_step.txt]] times values
+    format %.2e [params::settle_time $times $values 1.40 0.014 1e-6 6e-6]
+} -result 2.00e-06
+
+test settle-band-order {a wider band settles no later} -body {
+    lassign [params::read_waveform [case model_step.txt]] times values
+    list [format %.2e [params::settle_time $times $values 1.40 0.05 1e-6 6e-6]] \
+         [format %.2e [params::settle_time $times $values 1.40 0.004 1e-6 6e-6]]
+} -result {1.00e-06 3.00e-06}
+
+test settle-never {a waveform still outside the band at the end fails} -body {
+    lassign [params::read_waveform [case model_step.txt]] times values
+    params::settle_time $times $values 1.40 0.014 1e-6 3e-6
+} -returnCodes error -result {not settled within 0.014 of 1.40 by 3e-6}
+
+test waveform-garbled {a garbled waveform line fails} -body {
+    params::read_waveform [case model_step_garbled.txt]
+} -returnCodes error -match glob -result {garbled waveform line *}
+
 # ----------------------------------------------------------------------------
 # Tone
 # ----------------------------------------------------------------------------

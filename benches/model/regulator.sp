@@ -31,6 +31,12 @@ echo "fb_v = $&fb_op"
 echo "ref_v = $&ref_op"
 echo "supply_current_a = $&supply_current"
 
+* small-signal rejection, for the records of the model
+alter vsupply acmag=1
+ac dec 10 100 10meg
+let rejection = -db(v(vout))
+wrdata rejection_transistor.txt rejection
+
 * supply tone, read over four periods after 100 us
 save v(vdd) v(vout)
 tran 0.2u 500u 0 0.2u
