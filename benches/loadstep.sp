@@ -19,6 +19,9 @@ set num_threads=1
 save v(vout)
 tran 5n 90u
 
+* curve for the datasheet
+wrdata loadstep.txt v(vout)
+
 * levels before each edge and at the end of each step
 meas tran v_light avg v(vout) from=28u to=30u
 meas tran v_heavy avg v(vout) from=58u to=60u

@@ -39,5 +39,8 @@ print all > noise_contrib.txt
 echo "closed_loop_gain = $gain_value" >> noise_contrib.txt
 echo "f_low = 10" >> noise_contrib.txt
 echo "f_high = 100000" >> noise_contrib.txt
+
+* density for the datasheet, in V^2/Hz under sqrnoise
+wrdata noise_density.txt noise1.onoise_spectrum
 .endc
 .end

@@ -26,5 +26,8 @@ meas ac rejection_10k find rejection at=10k
 meas ac rejection_100k find rejection at=100k
 echo "psrr_10k_db = $&rejection_10k"
 echo "psrr_100k_db = $&rejection_100k"
+
+* curve for the datasheet
+wrdata psrr.txt rejection
 .endc
 .end

@@ -63,6 +63,20 @@ while index < 4
   echo "crossover_mhz = $&fc_mhz"
   echo "dc_loop_gain_db = $&lf_gain_db"
 
+  * main loop curves, one file a load
+  if index eq 0
+    wrdata loop_gain_50u.txt gain_db phase_deg
+  end
+  if index eq 1
+    wrdata loop_gain_200u.txt gain_db phase_deg
+  end
+  if index eq 2
+    wrdata loop_gain_1m.txt gain_db phase_deg
+  end
+  if index eq 3
+    wrdata loop_gain_5m.txt gain_db phase_deg
+  end
+
   * gain margin where the phase passes -180 degrees, if it does
   let beyond = phase_deg lt -180
   if mean(beyond) gt 0

@@ -60,6 +60,17 @@ while index < 3
   let vout_target = $vout_goal
   let iref_target = $iref_goal
 
+  * output curve, one file a load
+  if index eq 0
+    wrdata startup_1m.txt v(vout)
+  end
+  if index eq 1
+    wrdata startup_50u.txt v(vout)
+  end
+  if index eq 2
+    wrdata startup_5m.txt v(vout)
+  end
+
   * The disabled output is judged at 1 mA. At 50 uA the pass device's leakage
   * lifts it above 0.1 V at ff_hot, which is printed under its own name.
   meas tran vout_off max v(vout) from=0 to=0.99u
