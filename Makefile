@@ -24,7 +24,7 @@ all: netlists
 APT_PACKAGES := make tcl8.6 tcllib coreutils
 
 setup:
-	@for tool in xschem yosys ngspice magic netgen openroad signoff; do \
+	@for tool in xschem yosys ngspice iverilog magic netgen openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "no $(PDK) under $(PDK_ROOT)"; exit 1; }
 	apt-get update -qq

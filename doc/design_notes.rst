@@ -197,3 +197,15 @@ RS9 and RS10 (L 275) are drawn by the kit's generator as four-finger
 snakes. With fingers of 68.75 um, Magic extracted 271.2 um, 1.4% short,
 because each bend counts about 1.26 um short, and LVS allows 1%. The
 fingers are 69.7 um long, on the 10 nm grid, which extracts 275.03 um.
+
+17. Model tone on a staircase
+=============================
+
+The first model bench changed the supply every 0.2 us and read the output
+at the same instants. Each step of the supply kicks the output through the
+pass device's gds and gate capacitance, and the loop pulls it back within
+the step, so the samples caught one point of a sawtooth. The model then
+read 45.6 dB at tt against 39.8 dB from the transistors, although the
+output averaged over each step gave 39.6 dB. The supply is now updated
+every 10 ns, far faster than the loop, and read every 0.2 us, which gives
+39.7 dB.
