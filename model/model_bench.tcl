@@ -66,11 +66,9 @@ proc run_deck {body names {parameters {}}} {
 }
 
 proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
+    if {[catch {params::read_text $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 

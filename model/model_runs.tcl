@@ -20,15 +20,6 @@ proc run_logged {log args} {
     }
 }
 
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # One signoff bench at tt, and the folder it ran in
 proc bench_at_corner {bench} {
     global work corner
@@ -64,9 +55,9 @@ file mkdir $work
 
 set model_folder [bench_at_corner model]
 file copy [file join $model_folder loden_params.svh] $work
-set transistor_rejection [read_text [file join $model_folder rejection_transistor.txt]]
-set loadstep_log [read_text [file join [bench_at_corner loadstep] run.log]]
-set startup_log [read_text [file join [bench_at_corner startup] run.log]]
+set transistor_rejection [params::read_text [file join $model_folder rejection_transistor.txt]]
+set loadstep_log [params::read_text [file join [bench_at_corner loadstep] run.log]]
+set startup_log [params::read_text [file join [bench_at_corner startup] run.log]]
 
 # ----------------------------------------------------------------------------
 # Rejection from 100 Hz to 10 MHz at 5 mA

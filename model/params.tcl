@@ -7,6 +7,19 @@ namespace eval params {
 }
 
 # ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+proc params::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ----------------------------------------------------------------------------
 # Figures printed by a deck
 # ----------------------------------------------------------------------------
 # Every "name = value" line is read. A wanted name that is missing, printed
