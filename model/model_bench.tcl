@@ -154,12 +154,11 @@ if {[catch {exec vvp -n $image >& [file join $work vvp.log]}]} {
 set rejection [dict create]
 foreach {run file span} [list model tone_model.txt {0 1} \
                              transistor tone_transistor.txt $window] {
-    if {[catch {params::read_tone [file join $work $file] {*}$span} tone]
-        || [catch {params::rejection_db {*}$tone $tone_hz} decibels]} {
-        fail "$run tone: [expr {[info exists decibels] ? $decibels : $tone}]"
+    if {[catch {params::rejection_db {*}[params::read_tone [file join $work $file] {*}$span] \
+            $tone_hz} decibels]} {
+        fail "$run tone: $decibels"
     }
     dict set rejection $run $decibels
-    unset -nocomplain decibels
 }
 
 # ----------------------------------------------------------------------------

@@ -26,22 +26,30 @@ proc params::read_text {path} {
 # twice or not a number is an error, because a failed meas in ngspice can
 # leave a stale or empty value behind.
 
-proc params::figures {text names} {
-    set found [dict create]
+# Name and value of each "name = value" line wanted, in order, values
+# checked as numbers
+proc params::named_values {text names} {
+    set pairs {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(.*?)\s*$} $line -> name value]
+            || $name ni $names} {
             continue
         }
         if {![string is double -strict $value]} {
             error "figure $name is not a number: '$value'"
         }
+        lappend pairs $name [expr {double($value)}]
+    }
+    return $pairs
+}
+
+proc params::figures {text names} {
+    set found [dict create]
+    foreach {name value} [named_values $text $names] {
         if {[dict exists $found $name]} {
             error "figure $name is printed twice"
         }
-        dict set found $name [expr {double($value)}]
+        dict set found $name $value
     }
     foreach name $names {
         if {![dict exists $found $name]} {
@@ -55,15 +63,8 @@ proc params::figures {text names} {
 # figure once a load
 proc params::figure_values {text name} {
     set values {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(.*?)\s*$} $line -> found value]
-            || $found ne $name} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "figure $name is not a number: '$value'"
-        }
-        lappend values [expr {double($value)}]
+    foreach {- value} [named_values $text [list $name]] {
+        lappend values $value
     }
     if {[llength $values] == 0} {
         error "figure $name is missing"
@@ -111,11 +112,7 @@ proc params::tone_amplitude {times values frequency} {
 # Columns "time vdd time vout" as ngspice's wrdata writes them, kept where
 # from <= time < to
 proc params::read_tone {path from to} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set times {}
     set supply {}
     set output {}
@@ -160,11 +157,7 @@ proc params::rejection_db {times supply output frequency} {
 
 # Columns "time value" of a waveform file
 proc params::read_waveform {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set times {}
     set values {}
     foreach line [split $text \n] {
