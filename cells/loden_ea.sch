@@ -247,3 +247,153 @@ C {devices/lab_pin.sym} 920 -280 0 1 {name=lr10a lab=s10}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=lr10b lab=vss}
 C {devices/lab_pin.sym} 900 -250 0 0 {name=lr10c lab=vss}
 T {matched to RS9} 960 -280 0 0 0.2 0.2 {}
+T {Supply feed-forward} 4160 -1280 0 0 0.4 0.4 {}
+T {Cx = 4 x 1.70 pF, (1 + r) Ct - Cgs of the pass device with r = gds/gm
+between tt (0.17) and fs_hot (0.36); c1 (bottom plate) on vdd} 4200 -1210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CX1 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -1130 0 1 {name=l201 lab=inj}
+C {devices/lab_pin.sym} 4200 -1070 0 1 {name=l202 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 -1100 0 0 {name=CX2 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -1130 0 1 {name=l203 lab=inj}
+C {devices/lab_pin.sym} 4320 -1070 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -1100 0 0 {name=CX3 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4440 -1130 0 1 {name=l205 lab=inj}
+C {devices/lab_pin.sym} 4440 -1070 0 1 {name=l206 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 -1100 0 0 {name=CX4 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4560 -1130 0 1 {name=l207 lab=inj}
+C {devices/lab_pin.sym} 4560 -1070 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 -1100 0 0 {name=MCG L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4820 -1130 0 1 {name=l209 lab=pg}
+C {devices/lab_pin.sym} 4820 -1070 0 1 {name=l210 lab=inj}
+C {devices/lab_pin.sym} 4780 -1100 0 0 {name=l211 lab=cg}
+C {devices/lab_pin.sym} 4820 -1100 0 1 {name=l212 lab=vss}
+T {common gate into pg
+weak inversion for gm at 0.3 uA} 4740 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MRG L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4220 -830 0 1 {name=l213 lab=cg}
+C {devices/lab_pin.sym} 4220 -770 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 4180 -800 0 0 {name=l215 lab=xf}
+C {devices/lab_pin.sym} 4220 -800 0 1 {name=l216 lab=vss}
+T {holds inj, near its ZTC point
+16 um2 for flicker} 4140 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -800 0 0 {name=MLV L=0.5 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4620 -830 0 1 {name=l217 lab=xf}
+C {devices/lab_pin.sym} 4620 -770 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 4580 -800 0 0 {name=l219 lab=inj}
+C {devices/lab_pin.sym} 4620 -800 0 1 {name=l220 lab=xf}
+T {level shift: inj sits 0.18 to 0.63 V
+below pg by 0.14 V or more; own well} 4540 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -800 0 0 {name=MLVB L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5020 -830 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 5020 -770 0 1 {name=l222 lab=xf}
+C {devices/lab_pin.sym} 4980 -800 0 0 {name=l223 lab=pbias}
+C {devices/lab_pin.sym} 5020 -800 0 1 {name=l224 lab=vdd}
+T {0.5 uA} 4940 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -800 0 0 {name=MRGB L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5420 -830 0 1 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 5420 -770 0 1 {name=l226 lab=cg}
+C {devices/lab_pin.sym} 5380 -800 0 0 {name=l227 lab=pbias}
+C {devices/lab_pin.sym} 5420 -800 0 1 {name=l228 lab=vdd}
+T {unit 1 uA load} 5340 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5800 -820 0 0 {name=RZG L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 -850 0 1 {name=l229 lab=cg}
+C {devices/lab_pin.sym} 5800 -790 0 1 {name=l230 lab=cz}
+C {devices/lab_pin.sym} 5780 -820 0 0 {name=l231 lab=vss}
+T {with CZG holds the local loop gain
+near gm*RZG above 80 kHz} 5840 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -650 0 0 {name=MCZ L=7 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5820 -680 0 1 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 5820 -620 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 5780 -650 0 0 {name=l234 lab=cz}
+C {devices/lab_pin.sym} 5820 -650 0 1 {name=l235 lab=vss}
+T {0.7 pF MOS capacitor} 5740 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -450 0 0 {name=MSX L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4220 -480 0 1 {name=l236 lab=inj}
+C {devices/lab_pin.sym} 4220 -420 0 1 {name=l237 lab=ssx}
+C {devices/lab_pin.sym} 4180 -450 0 0 {name=l238 lab=nsk}
+C {devices/lab_pin.sym} 4220 -450 0 1 {name=l239 lab=vss}
+T {0.3 uA sink
+sets gm of MCG} 4140 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -450 0 0 {name=MSN L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4620 -480 0 1 {name=l240 lab=n8}
+C {devices/lab_pin.sym} 4620 -420 0 1 {name=l241 lab=ssn}
+C {devices/lab_pin.sym} 4580 -450 0 0 {name=l242 lab=nsk}
+C {devices/lab_pin.sym} 4620 -450 0 1 {name=l243 lab=vss}
+T {matched to MSX: takes the same
+current from M9, so pg stays balanced} 4540 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -450 0 0 {name=MSR L=8 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5020 -480 0 1 {name=l244 lab=nsk}
+C {devices/lab_pin.sym} 5020 -420 0 1 {name=l245 lab=ssr}
+C {devices/lab_pin.sym} 4980 -450 0 0 {name=l246 lab=nsk}
+C {devices/lab_pin.sym} 5020 -450 0 1 {name=l247 lab=vss}
+T {2:1 reference diode, its noise
+cancels at pg} 4940 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -450 0 0 {name=MSRB L=6 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5420 -480 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 5420 -420 0 1 {name=l249 lab=nsk}
+C {devices/lab_pin.sym} 5380 -450 0 0 {name=l250 lab=pbias}
+C {devices/lab_pin.sym} 5420 -450 0 1 {name=l251 lab=vdd}
+T {0.6 uA} 5340 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4220 -250 0 0 {name=RSX L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4220 -280 0 1 {name=l252 lab=ssx}
+C {devices/lab_pin.sym} 4220 -220 0 1 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 4200 -250 0 0 {name=l254 lab=vss}
+T {0.15 V: noise 4kT/RS} 4260 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4620 -250 0 0 {name=RSN L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4620 -280 0 1 {name=l255 lab=ssn}
+C {devices/lab_pin.sym} 4620 -220 0 1 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 4600 -250 0 0 {name=l257 lab=vss}
+T {matched to RSX} 4660 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5020 -250 0 0 {name=RSR L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5020 -280 0 1 {name=l258 lab=ssr}
+C {devices/lab_pin.sym} 5020 -220 0 1 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 5000 -250 0 0 {name=l260 lab=vss}
+T {half of RSX} 5060 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -450 0 0 {name=MOFF1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5820 -480 0 1 {name=l261 lab=cg}
+C {devices/lab_pin.sym} 5820 -420 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 5780 -450 0 0 {name=l263 lab=en_b}
+C {devices/lab_pin.sym} 5820 -450 0 1 {name=l264 lab=vss}
+T {MCG off while disabled} 5740 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -250 0 0 {name=MOFF2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5820 -280 0 1 {name=l265 lab=inj}
+C {devices/lab_pin.sym} 5820 -220 0 1 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 5780 -250 0 0 {name=l267 lab=en_b}
+C {devices/lab_pin.sym} 5820 -250 0 1 {name=l268 lab=vss}
+T {inj held at vss while disabled} 5740 -205 0 0 0.2 0.2 {}
