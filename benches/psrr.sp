@@ -24,8 +24,10 @@ ac dec 20 100 10meg
 let rejection = -db(v(vout))
 meas ac rejection_10k find rejection at=10k
 meas ac rejection_100k find rejection at=100k
+meas ac rejection_1m find rejection at=1meg
 echo "psrr_10k_db = $&rejection_10k"
 echo "psrr_100k_db = $&rejection_100k"
+echo "psrr_1m_db = $&rejection_1m"
 
 * curve for the datasheet
 wrdata psrr.txt rejection

@@ -66,7 +66,7 @@ test rank-swapped-values {swapping the values swaps the ranking} -body {
 test groups-mirror-not-pair {the second-stage mirror M10 is not taken for the pair device M1} -body {
     list [noise_budget::group_of x1.xcore.xea.xm1] [noise_budget::group_of x1.xcore.xea.xm10] \
          [noise_budget::group_of x1.xcore.xea.xrl2a]
-} -result {pair second_stage load}
+} -result {pair second_stage_servo load}
 
 test path-extracted {an extracted device keeps its own number} -body {
     list [noise_budget::device_path onoise_total_r.x1.xcore.xea.x22.x0.rbody] \
@@ -78,7 +78,13 @@ test path-extracted {an extracted device keeps its own number} -body {
 test groups-extracted {devices numbered by extraction form their own group} -body {
     list [noise_budget::group_of x1.xcore.xea.x41] [noise_budget::group_of x1.xcore.xea.x0.x0] \
          [noise_budget::group_of x1.xcore.xea.xm10] [noise_budget::group_of x1.xcore.xea.xrs9]
-} -result {amplifier amplifier second_stage second_stage}
+} -result {drawn_amplifier drawn_amplifier second_stage_servo second_stage_servo}
+
+test groups-feed-forward {the feed-forward branch is its own group, apart from the second stage and the bias} -body {
+    list [noise_budget::group_of x1.xcore.xea.xmsx] [noise_budget::group_of x1.xcore.xea.xrsn] \
+         [noise_budget::group_of x1.xcore.xea.xmrgb] [noise_budget::group_of x1.xcore.xea.xrs10] \
+         [noise_budget::group_of x1.xcore.xbias.xm3] [noise_budget::group_of x1.xcore.xbias.x12]
+} -result {feed_forward feed_forward feed_forward second_stage_servo bias_and_trim bias_and_trim}
 
 test groups-divider {the divider and the reference resistor share one group} -body {
     set result [noise_budget::budget [case unequal_large_first.txt] 300.0]

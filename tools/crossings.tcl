@@ -21,6 +21,7 @@ set crossings {
     sf_cold_hv      sf  1.95  -40  typical
     fs_cold_hv      fs  1.95  -40  typical
     ss_cold_low_rc  ss  1.7   -40  low
+    sf_cold_low_rc  sf  1.7   -40  low
     ff_hot_high_rc  ff  1.95   85  high
 }
 
@@ -38,7 +39,7 @@ deck = "benches/extra/release.sp"
 [[bench]]
 name = "supply_ramp"
 deck = "benches/extra/supply_ramp.sp"
-as_printed = ["ramp_overshoot_mv"]
+as_printed = ["ramp_overshoot_mv", "ramp_settle_us"]
 
 [[spec]]
 name   = "release_overshoot"
@@ -60,6 +61,13 @@ figure = "supply_ramp.ramp_overshoot_mv"
 max    = 250
 unit   = "mV"
 about  = "Output overshoot, supply ramp 0 to vdd in 100 us, enable high (load step limit)"
+
+[[spec]]
+name   = "ramp_settling"
+figure = "supply_ramp.ramp_settle_us"
+max    = 20
+unit   = "us"
+about  = "Output within 1% after the supply ramp ends, enable high (start-up limit)"
 }
 
 # ----------------------------------------------------------------------------

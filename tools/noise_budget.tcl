@@ -8,17 +8,22 @@ namespace eval noise_budget {
 
     # Contributor groups, first match wins. Device paths are matched without
     # the analysis prefix, for example x1.xcore.xea.xm1. Magic numbers the
-    # devices of an extracted amplifier (x0, x1, ...), so those are one group
-    # and the split inside it needs a schematic run.
+    # devices of an extracted amplifier (x0, x1, ...), so the drawn amplifier
+    # is one group there, and the groups inside it are filled only by a
+    # schematic run.
     variable groups {
-        pair           {*xea.xm1 *xea.xm2}
-        load           {*xea.xrl*}
-        amplifier      {*xea.x[0-9]*}
-        divider        {*xdiv.* rref*}
-        second_stage   {*xea.* *xbias.* *xtrim.*}
-        pass_and_rest  {*}
+        pair                {*xea.xm1 *xea.xm2}
+        load                {*xea.xrl*}
+        drawn_amplifier     {*xea.x[0-9]*}
+        feed_forward        {*xea.xcx* *xea.xmcg *xea.xmrg* *xea.xmlv* *xea.xrzg *xea.xmcz
+                             *xea.xms[xnr]* *xea.xrs[xnr] *xea.xmoff*}
+        second_stage_servo  {*xea.*}
+        divider             {*xdiv.* rref*}
+        bias_and_trim       {*xbias.* *xtrim.*}
+        pass_and_rest       {*}
     }
 }
+
 
 # Real-valued counterpart of dict incr
 proc noise_budget::add_to {dictName key amount} {

@@ -26,8 +26,17 @@ save v(vout)
 tran 10n 150u
 meas tran v_final avg v(vout) from=145u to=150u
 meas tran v_peak max v(vout) from=0 to=150u
+
+* settling after the ramp ends, against 1% of the final output
+let error = abs(v(vout) - v_final) / v_final
+meas tran t_out when error=0.01 cross=last
+let ramp_settle_us = (t_out - 100u) * 1e6
+if ramp_settle_us < 0
+  let ramp_settle_us = 0
+end
 let ramp_overshoot_mv = (v_peak - v_final) * 1000
 echo "ramp_peak_v = $&v_peak"
 echo "ramp_overshoot_mv = $&ramp_overshoot_mv"
+echo "ramp_settle_us = $&ramp_settle_us"
 .endc
 .end
