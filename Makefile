@@ -78,6 +78,12 @@ model-runs: netlists layout
 PLOT_BENCHES := noise psrr stability loadstep startup
 plot_run      = $(BUILD)/signoff/loden.sim.$(1)/spec/$(1)/tt
 
+# The rejection curve is drawn beside the one of commit bd79f96, the last
+# design without the supply feed-forward, which runs in a worktree of its own.
+BEFORE_REV    := bd79f96
+BEFORE_TREE   := $(BUILD)/plots/$(BEFORE_REV)
+BEFORE_RUN    := $(BUILD)/plots/psrr_$(BEFORE_REV)
+
 # signoff sim exits non-zero where a row is missed, which leaves the curves
 # usable, so a missing curve file is what stops the target.
 plots: netlists layout
@@ -87,8 +93,14 @@ plots: netlists layout
 	  echo "== signoff sim $$bench at tt"; \
 	  signoff sim signoff/loden.toml $$bench --corner tt --samples 0 -j 1 || \
 	    echo "plots: signoff sim reported a failure for $$bench"; done
+	rm -rf $(BEFORE_TREE) $(BEFORE_RUN); git worktree prune
+	git worktree add --detach $(BEFORE_TREE) $(BEFORE_REV)
+	$(MAKE) -C $(BEFORE_TREE) netlists layout
+	cd $(BEFORE_TREE) && { signoff sim signoff/loden.toml psrr --corner tt --samples 0 -j 1 \
+	  --out $(CURDIR)/$(BEFORE_RUN) || echo "plots: signoff sim reported a failure for psrr at $(BEFORE_REV)"; }
+	git worktree remove --force $(BEFORE_TREE)
 	gnuplot -c tools/plots/noise_density.gp $(call plot_run,noise)
-	gnuplot -c tools/plots/psrr.gp          $(call plot_run,psrr)
+	gnuplot -c tools/plots/psrr.gp          $(call plot_run,psrr) $(BEFORE_RUN)/spec/psrr/tt
 	gnuplot -c tools/plots/loop_gain.gp     $(call plot_run,stability)
 	gnuplot -c tools/plots/loadstep.gp      $(call plot_run,loadstep)
 	gnuplot -c tools/plots/startup.gp       $(call plot_run,startup)
@@ -103,7 +115,7 @@ plots: netlists layout
 	  echo "testbench behind each are listed below."; \
 	  echo; \
 	  echo "noise_density.png  noise      output noise density and its integral from 10 Hz, 1 mA"; \
-	  echo "psrr.png           psrr       supply rejection, 100 Hz to 10 MHz, 5 mA"; \
+	  echo "psrr.png           psrr       supply rejection, 100 Hz to 10 MHz, 5 mA, beside $(BEFORE_REV)"; \
 	  echo "loop_gain.png      stability  main loop gain and phase at 50 uA and 5 mA"; \
 	  echo "loadstep.png       loadstep   output at a load step of 0.5 to 5 mA and back"; \
 	  echo "startup.png        startup    output after enable at 50 uA, 1 mA and 5 mA"; \

@@ -9,14 +9,14 @@ T {loden_comp.sch  Miller capacitor with nulling resistor} -200 -225 0 0 0.3 0.3
 T {----------------------------------------------------------------} -200 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -180 -140 0 0 {name=p1 lab=vout}
 C {devices/iopin.sym} -180 -120 0 0 {name=p2 lab=pg}
-T {Cc = 3 x 1.75 pF = 5.25 pF, crossover 0.4 to 1.1 MHz over the corners, c1 (bottom plate) on vout} 0 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC1 model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+T {Cc = 3 x 1.87 pF = 5.6 pF, crossover 0.4 to 1.9 MHz over the corners and crossings, c1 (bottom plate) on vout} 0 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC1 model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=mid}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CC2 model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CC2 model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l4 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC3 model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC3 model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l6 lab=vout}
 T {Rz = 2 x 1 kohm in series, mid to pg} 0 90 0 0 0.2 0.2 {}

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # psrr.gp  draws doc/psrr.png from the psrr bench's wrdata output
 # ----------------------------------------------------------------------------
-# gnuplot -c tools/plots/psrr.gp RUN_FOLDER, from the project root
+# gnuplot -c tools/plots/psrr.gp RUN_FOLDER BEFORE_FOLDER, from the project root
 
 load "tools/plots/style.gp"
-data = ARG1 . "/psrr.txt"
+data   = ARG1 . "/psrr.txt"
+before = ARG2 . "/psrr.txt"
 set output "doc/psrr.png"
 
 set logscale x
@@ -16,4 +17,5 @@ set title "Supply rejection at 5 mA, tt (1.8 V, 27 °C)"
 set key top right
 
 plot 0 with lines lc rgb "#808080" dt 3 notitle, \
-     data using 1:2 with lines ls 1 title "vdd to vout"
+     data using 1:2 with lines ls 1 title "with feed-forward", \
+     before using 1:2 with lines ls 2 dt 2 title "bd79f96, without"
