@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 4780 -1100 0 0 {name=l211 lab=cg}
 C {devices/lab_pin.sym} 4820 -1100 0 1 {name=l212 lab=vss}
 T {common gate into pg
 weak inversion for gm at 0.3 uA} 4740 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MRG L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -800 0 0 {name=MRG L=8 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -281,8 +281,8 @@ C {devices/lab_pin.sym} 4220 -770 0 1 {name=l214 lab=vss}
 C {devices/lab_pin.sym} 4180 -800 0 0 {name=l215 lab=xf}
 C {devices/lab_pin.sym} 4220 -800 0 1 {name=l216 lab=vss}
 T {holds inj, near its ZTC point
-16 um2 for flicker} 4140 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -800 0 0 {name=MLV L=0.5 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+48 um2 for flicker} 4140 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -800 0 0 {name=MLV L=0.5 W=64 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 4580 -800 0 0 {name=l219 lab=inj}
 C {devices/lab_pin.sym} 4620 -800 0 1 {name=l220 lab=xf}
 T {level shift: inj sits 0.18 to 0.63 V
 below pg by 0.14 V or more; own well} 4540 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -800 0 0 {name=MLVB L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 -800 0 0 {name=MLVB L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 5020 -830 0 1 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 5020 -770 0 1 {name=l222 lab=xf}
 C {devices/lab_pin.sym} 4980 -800 0 0 {name=l223 lab=pbias}
 C {devices/lab_pin.sym} 5020 -800 0 1 {name=l224 lab=vdd}
-T {0.5 uA} 4940 -755 0 0 0.2 0.2 {}
+T {unit 1 uA, thermal noise of MLV} 4940 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -800 0 0 {name=MRGB L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
