@@ -209,3 +209,46 @@ read 45.6 dB at tt against 39.8 dB from the transistors, although the
 output averaged over each step gave 39.6 dB. The supply is now updated
 every 10 ns, far faster than the loop, and read every 0.2 us, which gives
 39.7 dB.
+
+18. Injection node above pg at ss_cold
+======================================
+
+The first feed-forward branch held its injection node inj with a plain
+nfet_01v8_lvt amplifier (W 4 L 1) whose gate sat on inj, so inj stood at
+that device's Vgs, 0.46 V at tt and above 0.45 V at ss_cold. At ss_cold
+and 5 mA the pass gate pg sits at only 0.45 V, so the common-gate device
+MCG was left with 1 mV across it and passed no signal. Rejection at
+100 kHz rose to 31.8 to 53.7 dB at four corners but stayed at 19.8 dB at
+ss_cold (``signoff sim`` of a scratch psrr sweep of Cx at the five
+corners, schematic, runs not kept). A wider or shorter lvt amplifier could
+not bring inj down far enough at -40 C. The amplifier MRG now senses inj
+through the lvt PMOS follower MLV, so inj sits at Vgs(MRG) - Vsg(MLV),
+0.17 V at ss_cold and 0.63 V at fs_hot. Both ends follow the PMOS corner
+as pg does, which keeps at least 0.14 V across MCG at every corner, and
+the sink MSX keeps its headroom.
+
+19. Local loop of the injection node ringing
+============================================
+
+With a plain current-source load on the gate of MCG, the loop around inj
+had a DC gain of several hundred against the 7 pF of Cx, and its second
+pole at the gate lay below the loop's crossover. The supply rejection
+showed a resonance of 27 dB near 1 MHz at ss_cold and ss_hot (scratch
+injection-node testbench, schematic, run not kept). RZG in series with
+the MOS capacitor MCZ now sets the loop gain to about gm(MRG)·RZG above
+80 kHz, which keeps the gate pole above the crossover. The rejection dips
+at most 1 dB below 0 dB between 100 kHz and 20 MHz.
+
+20. Amplifier noise through Cx
+==============================
+
+A voltage at inj drives a current s·Cx·v into pg, so the input noise of
+the amplifier that holds inj rises with frequency at the output. With
+MRG at W 0.42 L 8 (chosen for a flat Vgs over temperature) the branch
+added 119 uV² at fs_hot, five times its 24 uV² allowance, and MRG alone
+gave 44.6 uV² (noise testbench, schematic, fs_hot, scratch run). MRG is
+now W 6 L 8 at 1 uA, MLV W 64 L 0.5 at 1 uA, and the sinks run at 0.3 uA
+with 0.15 V across 450 kohm, which brings the branch near 20 uV² at
+fs_hot. The sinks share their gate with the diode MSR, whose noise then
+reaches pg through MSX and, with the opposite sign, through MSN and the
+mirror, so it cancels (MSR gives 1.4e-15 V² against 2.4e-12 V² for MSX).
