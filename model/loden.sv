@@ -19,10 +19,16 @@ module loden #(
   parameter real offset_ea_v   = -0.16e-3,
   parameter real source_ea_a   = 2.0e-6,
   parameter real sink_ea_a     = 2.0e-6,
+  parameter real knee_source   = 4.0,
+  parameter real knee_sink     = 4.0,
   parameter real pg_min_v      = 0.0,
   parameter real pg_ea_v       = 0.738,
   parameter real vdd_ea_v      = 1.8,
   parameter real t_enable_s    = 2.3e-6,
+
+  // supply feed-forward into pg
+  parameter real c_inj_f       = 6.9e-12,
+  parameter real pole_inj_hz   = 1.8e6,
 
   // pass device, characterised at 5 mA
   parameter real i_pass_a      = 5.03e-3,
@@ -30,10 +36,11 @@ module loden #(
   parameter real vsd_pass_v    = 0.4,
   parameter real gm_p_s        = 27.2e-3,
   parameter real gds_p_s       = 4.7e-3,
-  parameter real cgs_p_f       = 212e-15,
-  parameter real cgd_p_f       = 112e-15,
-  parameter real cdb_p_f       = 0.0,
-  parameter real n_pass        = 1.3,
+  parameter real cgs_p_f       = 318e-15,    // gate charge against the source
+  parameter real cgd_p_f       = 8e-15,      // gate charge against the drain
+  parameter real cdg_p_f       = 112e-15,    // drain charge against the gate
+  parameter real cdb_p_f       = -7e-15,     // drain charge against the source
+  parameter real n_pass        = 2.0,
   parameter real temp_c        = 27.0,
 
   // compensation
@@ -65,6 +72,7 @@ module loden #(
   // ==========================================================================
   // Forward and reverse EKV currents with a drain-induced threshold shift,
   // fitted so that current, gm_p and gds_p equal the characterised ones.
+  // The model bench fits n_pass to gm_p at the light-load current.
 
   real thermal_v;
   real spec_a;
@@ -126,6 +134,29 @@ module loden #(
   endtask
 
   // ==========================================================================
+  // Amplifier output stage
+  // ==========================================================================
+  // The drive x saturates at the full-steer current of its side as
+  // x / (1 + |x / limit|^knee)^(1/knee), fitted to the amplifier's DC sweep.
+
+  function automatic real saturate(input real drive, input real limit, input real knee);
+    real ratio;
+    ratio = $abs(drive) / limit;
+    if (ratio < 1.0)
+      return drive / $pow(1.0 + $pow(ratio, knee), 1.0 / knee);
+    return ((drive < 0.0) ? -limit : limit) / $pow(1.0 + $pow(ratio, -knee), 1.0 / knee);
+  endfunction
+
+  // d saturate / d drive
+  function automatic real saturate_slope(input real drive, input real limit, input real knee);
+    real ratio;
+    ratio = $abs(drive) / limit;
+    if (ratio < 1.0)
+      return $pow(1.0 + $pow(ratio, knee), -1.0 - 1.0 / knee);
+    return $pow(ratio, -knee - 1.0) * $pow(1.0 + $pow(ratio, -knee), -1.0 - 1.0 / knee);
+  endfunction
+
+  // ==========================================================================
   // State
   // ==========================================================================
 
@@ -133,6 +164,7 @@ module loden #(
   real out_v;          // output, against vss
   real cc_v;           // across Cc, Rz side to vout
   real gm_current_a;   // amplifier current behind its second pole
+  real inj_a;          // feed-forward current behind its pole
   real vdd_last_v;
   real enabled_s;
   logic released;
@@ -142,6 +174,7 @@ module loden #(
     out_v        = 0.0;
     cc_v         = 0.0;
     gm_current_a = 0.0;
+    inj_a        = 0.0;
     vdd_last_v   = 0.0;
     enabled_s    = 0.0;
     released     = 1'b0;
@@ -155,6 +188,7 @@ module loden #(
   always #(step_s * 1e9) begin : step
     real supply_v;
     real error_v;
+    real drive_a;
     real amplifier_a;
     real amplifier_g;
     real pass_a;
@@ -187,22 +221,26 @@ module loden #(
       out_v        = 0.0;
       cc_v         = supply_v;
       gm_current_a = 0.0;
+      inj_a        = 0.0;
     end else begin
 
       // error amplifier: transconductance behind its second pole
       error_v      = ratio * out_v - (vref - vss) - offset_ea_v;
       gm_current_a = gm_current_a + (1.0 - $exp(-2.0 * pi * pole_ea_hz * step_s))
                                     * (gm_ea_s * error_v - gm_current_a);
-      amplifier_a  = gm_current_a + gsup_ea_s * (supply_v - vdd_ea_v)
+      drive_a      = gm_current_a + gsup_ea_s * (supply_v - vdd_ea_v)
                      - go_ea_s * (pg_v - pg_ea_v);
-      amplifier_g  = go_ea_s;
-      if (amplifier_a > source_ea_a) begin
-        amplifier_a = source_ea_a;
-        amplifier_g = 0.0;
-      end else if (amplifier_a < -sink_ea_a) begin
-        amplifier_a = -sink_ea_a;
-        amplifier_g = 0.0;
+      if (drive_a >= 0.0) begin
+        amplifier_a = saturate(drive_a, source_ea_a, knee_source);
+        amplifier_g = go_ea_s * saturate_slope(drive_a, source_ea_a, knee_source);
+      end else begin
+        amplifier_a = saturate(drive_a, sink_ea_a, knee_sink);
+        amplifier_g = go_ea_s * saturate_slope(drive_a, sink_ea_a, knee_sink);
       end
+
+      // supply feed-forward: s Cx vdd behind its pole
+      inj_a = inj_a + (1.0 - $exp(-2.0 * pi * pole_inj_hz * step_s))
+                      * (c_inj_f * (supply_v - vdd_last_v) / step_s - inj_a);
 
       // pass device and Rz at the present state
       pass_device(supply_v - pg_v, supply_v - out_v, pass_a, pass_gm, pass_gds);
@@ -210,7 +248,7 @@ module loden #(
       rz_a = gz * (pg_v - out_v - cc_v);
 
       // node equations at pg, vout and across Cc (linearly implicit Euler)
-      f1 = amplifier_a - rz_a + cgs_p_f * (supply_v - vdd_last_v) / step_s;
+      f1 = amplifier_a + inj_a - rz_a + cgs_p_f * (supply_v - vdd_last_v) / step_s;
       f2 = pass_a + rz_a - iload - out_v / r_divider_ohm
            + cdb_p_f * (supply_v - vdd_last_v) / step_s;
       f3 = rz_a;
@@ -218,8 +256,8 @@ module loden #(
       a11 = (c_ea_f + cgs_p_f + cgd_p_f) / step_s + amplifier_g + gz;
       a12 = -cgd_p_f / step_s - gz;
       a13 = -gz;
-      a21 = -cgd_p_f / step_s + pass_gm - gz;
-      a22 = (c_load_f + cgd_p_f + cdb_p_f) / step_s + pass_gds + gz + 1.0 / r_divider_ohm;
+      a21 = -cdg_p_f / step_s + pass_gm - gz;
+      a22 = (c_load_f + cdg_p_f + cdb_p_f) / step_s + pass_gds + gz + 1.0 / r_divider_ohm;
       a23 = gz;
       a31 = -gz;
       a32 = gz;

@@ -80,12 +80,13 @@ set operating_point [dict create \
     pg_op   [dict get $regulator pg_v] \
     fb_op   [dict get $regulator fb_v]]
 
+# the curve is read from a file, so a stale one must not stand in for it
+file delete -force [file join $work amplifier_curve.txt]
 set amplifier [run_deck amplifier \
     {gm_ea_s pole_ea_hz go_ea_s c_ea_f gsup_ea_s source_current_a sink_current_a pg_min_v} \
     $operating_point]
+set injection [run_deck injection {c_inj_f pole_inj_hz} $operating_point]
 set enable [run_deck enable {t_enable_s} $operating_point]
-set pass [run_deck pass \
-    {i_pass_a vsg_pass_v gm_p_s gds_p_s cgs_p_f cgd_p_f cdb_p_f} $operating_point]
 set compensation [run_deck compensation {rz_ohm cc_f}]
 
 set tap_names {r_divider_ohm}
@@ -101,11 +102,42 @@ if {[catch {params::trim_rule $ratios} rule]} {
     fail "divider: $rule"
 }
 
+# pass current at the 50 uA load, divider included
+set light_current [expr {50e-6 + [dict get $regulator vout_v] / [dict get $divider r_divider_ohm]}]
+set pass [run_deck pass \
+    {i_pass_a vsg_pass_v gm_p_s gds_p_s cgs_p_f cgd_p_f cdg_p_f cdb_p_f i_pass_light_a
+     gm_p_light_s} \
+    [dict merge $operating_point [dict create i_light $light_current]]]
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+set vout_op [dict get $regulator vout_v]
+set thermal [expr {8.617333e-5 * ($temp + 273.15)}]
+if {[catch {params::slope_factor $thermal [expr {$supply - $vout_op}] \
+        [dict get $pass i_pass_a] [dict get $pass gm_p_s] \
+        [dict get $pass i_pass_light_a] [dict get $pass gm_p_light_s]} slope]} {
+    fail "pass: $slope"
+}
+
+if {[catch {
+    lassign [params::read_curve [file join $work amplifier_curve.txt]] errors currents
+    set gm [dict get $amplifier gm_ea_s]
+    set source [dict get $amplifier source_current_a]
+    set sink [dict get $amplifier sink_current_a]
+    set knee_source [params::knee_fit $errors $currents $gm $source 1]
+    set knee_sink [params::knee_fit $errors $currents $gm $sink -1]
+    set fitted [params::saturated_curve $errors $gm $source $knee_source $sink $knee_sink]
+    set curve_error [lindex [params::worst_difference $fitted $currents] 0]
+} message]} {
+    fail "amplifier curve: $message"
+}
+
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
 
-set vout_op [dict get $regulator vout_v]
 set model [dict create \
     gm_ea_s       [dict get $amplifier gm_ea_s] \
     pole_ea_hz    [dict get $amplifier pole_ea_hz] \
@@ -115,10 +147,14 @@ set model [dict create \
     offset_ea_v   [expr {[dict get $regulator fb_v] - [dict get $regulator ref_v]}] \
     source_ea_a   [dict get $amplifier source_current_a] \
     sink_ea_a     [dict get $amplifier sink_current_a] \
+    knee_source   $knee_source \
+    knee_sink     $knee_sink \
     pg_min_v      [dict get $amplifier pg_min_v] \
     pg_ea_v       [dict get $regulator pg_v] \
     vdd_ea_v      $supply \
     t_enable_s    [dict get $enable t_enable_s] \
+    c_inj_f       [dict get $injection c_inj_f] \
+    pole_inj_hz   [dict get $injection pole_inj_hz] \
     i_pass_a      [dict get $pass i_pass_a] \
     vsg_pass_v    [dict get $pass vsg_pass_v] \
     vsd_pass_v    [expr {$supply - $vout_op}] \
@@ -126,7 +162,9 @@ set model [dict create \
     gds_p_s       [dict get $pass gds_p_s] \
     cgs_p_f       [dict get $pass cgs_p_f] \
     cgd_p_f       [dict get $pass cgd_p_f] \
+    cdg_p_f       [dict get $pass cdg_p_f] \
     cdb_p_f       [dict get $pass cdb_p_f] \
+    n_pass        $slope \
     temp_c        $temp \
     cc_f          [dict get $compensation cc_f] \
     rz_ohm        [dict get $compensation rz_ohm] \
@@ -192,3 +230,9 @@ puts "psrr_transistor_db = [format %.3f $psrr_transistor]"
 puts "psrr_error_db = [format %.3f [expr {abs($psrr_model - $psrr_transistor)}]]"
 puts "trim_up_pct = [format %.3f $trim_up]"
 puts "trim_down_pct = [format %.3f $trim_down]"
+puts "n_pass = [format %.4f $slope]"
+puts "knee_source = [format %.3f $knee_source]"
+puts "knee_sink = [format %.3f $knee_sink]"
+puts "amplifier_curve_error_na = [format %.1f [expr {1e9 * $curve_error}]]"
+puts "c_inj_pf = [format %.4f [expr {1e12 * [dict get $injection c_inj_f]}]]"
+puts "pole_inj_mhz = [format %.3f [expr {1e-6 * [dict get $injection pole_inj_hz]}]]"

@@ -218,6 +218,237 @@ proc params::settle_time {times values target band from to} {
 }
 
 # ----------------------------------------------------------------------------
+# Pass device slope factor
+# ----------------------------------------------------------------------------
+# The forward and reverse EKV currents of model/loden.sv, which fits its
+# current, gm and gds at 5 mA for a given slope factor. The slope factor is
+# the one that also gives the measured gm at a second, light current, with
+# the same source-drain voltage.
+
+proc params::ekv {x} {
+    if {$x > 60.0} {
+        return [expr {0.25 * $x * $x}]
+    }
+    return [expr {log(1.0 + exp(0.5 * $x)) ** 2}]
+}
+
+proc params::ekv_slope {x} {
+    if {$x > 60.0} {
+        return [expr {0.5 * $x}]
+    }
+    return [expr {log(1.0 + exp(0.5 * $x)) / (1.0 + exp(-0.5 * $x))}]
+}
+
+# Drain current and gm times n Ut, both over the specific current, at
+# forward level x
+proc params::ekv_current {x reverse_shift} {
+    return [expr {[ekv $x] - [ekv [expr {$x - $reverse_shift}]]}]
+}
+
+proc params::ekv_gm {x reverse_shift} {
+    return [expr {[ekv_slope $x] - [ekv_slope [expr {$x - $reverse_shift}]]}]
+}
+
+# Bisection for the forward level at which quantity (a procedure of the
+# level) equals target. Levels from -40 to 200 must bracket it.
+proc params::forward_level {quantity target reverse_shift} {
+    set low -40.0
+    set high 200.0
+    set rising [expr {[$quantity $high $reverse_shift] > [$quantity $low $reverse_shift]}]
+    foreach bound [list $low $high] sign {-1 1} {
+        if {($sign * ([$quantity $bound $reverse_shift] - $target) < 0) == $rising} {
+            error "no forward level gives [format %.6g $target]"
+        }
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {([$quantity $middle $reverse_shift] < $target) == $rising} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc params::gm_over_current {x reverse_shift} {
+    return [expr {[ekv_gm $x $reverse_shift] / [ekv_current $x $reverse_shift]}]
+}
+
+# gm at the light current for slope factor n, the device fitted at the
+# heavy current
+proc params::light_gm {n thermal vsd current gm light_current} {
+    set shift [expr {$vsd / $thermal}]
+    set heavy [forward_level gm_over_current [expr {$gm / $current * $n * $thermal}] $shift]
+    set spec [expr {$current / [ekv_current $heavy $shift]}]
+    set light [forward_level ekv_current [expr {$light_current / $spec}] $shift]
+    return [expr {$spec * [ekv_gm $light $shift] / ($n * $thermal)}]
+}
+
+proc params::slope_factor {thermal vsd current gm light_current light_gm} {
+    foreach value [list $thermal $vsd $current $gm $light_current $light_gm] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "pass device figure '$value' is not a positive number"
+        }
+    }
+    if {$light_current >= $current} {
+        error "light current $light_current is not below $current"
+    }
+
+    # gm at the light current falls as n rises
+    set low 1.0
+    set high 3.0
+    foreach bound [list $low $high] sign {1 -1} {
+        if {[catch {light_gm $bound $thermal $vsd $current $gm $light_current} model]
+            || $sign * ($model - $light_gm) < 0} {
+            error "no slope factor from $low to $high gives gm [format %.4g $light_gm] at [format %.4g $light_current] A"
+        }
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[light_gm $middle $thermal $vsd $current $gm $light_current] > $light_gm} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# ----------------------------------------------------------------------------
+# Amplifier large-signal curve
+# ----------------------------------------------------------------------------
+# The model saturates its drive x (gm times the error, at DC) as
+#   x / (1 + |x / limit|^knee)^(1/knee)
+# with the full-steer current as the limit on each side. The knee of each
+# side is fitted to the DC sweep by least squares.
+
+# Columns "fb error fb current" as ngspice's wrdata writes a DC sweep
+proc params::read_curve {path} {
+    set text [read_text $path]
+    set errors {}
+    set currents {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "garbled curve line '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "garbled curve line '$line'"
+            }
+        }
+        lassign $line sweep error sweep_again current
+        if {$sweep != $sweep_again} {
+            error "curve columns out of step at '$line'"
+        }
+        if {[llength $errors] > 0 && $error <= [lindex $errors end]} {
+            error "curve errors do not rise at '$line'"
+        }
+        lappend errors $error
+        lappend currents $current
+    }
+    if {[llength $errors] < 8} {
+        error "curve $path holds [llength $errors] points, fewer than 8"
+    }
+    return [list $errors $currents]
+}
+
+proc params::saturate {drive limit knee} {
+    set ratio [expr {abs($drive) / $limit}]
+    if {$ratio < 1.0} {
+        return [expr {$drive / (1.0 + $ratio ** $knee) ** (1.0 / $knee)}]
+    }
+    set sign [expr {$drive < 0 ? -1.0 : 1.0}]
+    return [expr {$sign * $limit / (1.0 + $ratio ** -$knee) ** (1.0 / $knee)}]
+}
+
+# Sum of squared differences on one side (1 source, -1 sink)
+proc params::knee_residual {errors currents gm limit side knee} {
+    set sum 0.0
+    foreach error $errors current $currents {
+        if {$side * $error <= 0} {
+            continue
+        }
+        set model [saturate [expr {$side * $gm * $error}] $limit $knee]
+        set sum [expr {$sum + ($model - $side * $current) ** 2}]
+    }
+    return $sum
+}
+
+# Knee of one side, by golden-section search on the log of the knee from
+# 1 to 30; a knee at either end means the curve is not of this form
+proc params::knee_fit {errors currents gm limit side} {
+    if {$side != 1 && $side != -1} {
+        error "side must be 1 (source) or -1 (sink), got '$side'"
+    }
+    if {$gm <= 0 || $limit <= 0} {
+        error "gm and limit must be positive, got $gm and $limit"
+    }
+    set count 0
+    set drive 0.0
+    set current 0.0
+    foreach error $errors value $currents {
+        if {$side * $error > 0} {
+            incr count
+            if {$side * $error > $drive} {
+                set drive [expr {$side * $error}]
+                set current [expr {$side * $value}]
+            }
+        }
+    }
+    if {$count < 4} {
+        error "curve holds $count points on side $side, fewer than 4"
+    }
+    if {$current < 0.5 * $limit} {
+        error "curve reaches [format %.3g $current] A on side $side, not half of its limit [format %.3g $limit] A"
+    }
+
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set low 0.0
+    set high [expr {log(30.0)}]
+    set first [expr {$high - $golden * ($high - $low)}]
+    set second [expr {$low + $golden * ($high - $low)}]
+    set first_sum [knee_residual $errors $currents $gm $limit $side [expr {exp($first)}]]
+    set second_sum [knee_residual $errors $currents $gm $limit $side [expr {exp($second)}]]
+    for {set step 0} {$step < 80} {incr step} {
+        if {$first_sum < $second_sum} {
+            set high $second
+            set second $first
+            set second_sum $first_sum
+            set first [expr {$high - $golden * ($high - $low)}]
+            set first_sum [knee_residual $errors $currents $gm $limit $side [expr {exp($first)}]]
+        } else {
+            set low $first
+            set first $second
+            set first_sum $second_sum
+            set second [expr {$low + $golden * ($high - $low)}]
+            set second_sum [knee_residual $errors $currents $gm $limit $side [expr {exp($second)}]]
+        }
+    }
+    set knee [expr {exp(0.5 * ($low + $high))}]
+    if {$knee < 1.01 || $knee > 29.0} {
+        error "knee on side $side runs to the end of its range ([format %.3f $knee])"
+    }
+    return $knee
+}
+
+# Model curve at each error of the sweep
+proc params::saturated_curve {errors gm source source_knee sink sink_knee} {
+    set currents {}
+    foreach error $errors {
+        if {$error >= 0} {
+            lappend currents [saturate [expr {$gm * $error}] $source $source_knee]
+        } else {
+            lappend currents [saturate [expr {$gm * $error}] $sink $sink_knee]
+        }
+    }
+    return $currents
+}
+
+# ----------------------------------------------------------------------------
 # Divider trim rule
 # ----------------------------------------------------------------------------
 # Tap ratios by select index. The output rises with the signed code, so the

@@ -143,6 +143,117 @@ test trim-rule-short {fifteen ratios fail} -body {
 } -returnCodes error -result {divider needs 16 tap ratios, got 15}
 
 # ----------------------------------------------------------------------------
+# Pass device slope factor
+# ----------------------------------------------------------------------------
+# In deep weak inversion gm over current is 1 / (n Ut), whatever the heavy
+# point, so a light point there has a closed-form slope factor.
+
+set thermal [expr {8.617333e-5 * 300.15}]
+
+test slope-weak-inversion {gm over current of 1/(1.6 Ut) far below threshold gives n of 1.6} -body {
+    set light 1e-12
+    format %.3f [params::slope_factor $thermal 0.4 5e-3 27e-3 $light \
+        [expr {$light / (1.6 * $thermal)}]]
+} -result 1.600
+
+test slope-round-trip {the gm that n 1.45 gives at 80 uA is fitted back to 1.45} -body {
+    set gm [params::light_gm 1.45 $thermal 0.4 5e-3 27e-3 80e-6]
+    format %.4f [params::slope_factor $thermal 0.4 5e-3 27e-3 80e-6 $gm]
+} -result 1.4500
+
+test slope-order {a lower gm at the light point gives a higher slope factor} -body {
+    set high [params::slope_factor $thermal 0.4 5e-3 27e-3 80e-6 1.0e-3]
+    set low [params::slope_factor $thermal 0.4 5e-3 27e-3 80e-6 1.4e-3]
+    expr {$high > $low + 0.3}
+} -result 1
+
+test slope-beyond-weak-inversion {gm over current above 1/Ut fails} -body {
+    params::slope_factor $thermal 0.4 5e-3 27e-3 80e-6 [expr {80e-6 / (0.9 * $thermal)}]
+} -returnCodes error -match glob -result {no slope factor from 1.0 to 3.0 gives gm *}
+
+test slope-negative-gm {a negative gm fails} -body {
+    params::slope_factor $thermal 0.4 5e-3 27e-3 80e-6 -1.2e-3
+} -returnCodes error -result {pass device figure '-1.2e-3' is not a positive number}
+
+test slope-empty {an empty figure fails} -body {
+    params::slope_factor $thermal 0.4 5e-3 27e-3 "" 1.2e-3
+} -returnCodes error -result {pass device figure '' is not a positive number}
+
+test slope-points-swapped {a light current above the heavy one fails} -body {
+    params::slope_factor $thermal 0.4 80e-6 1.2e-3 5e-3 27e-3
+} -returnCodes error -result {light current 5e-3 is not below 80e-6}
+
+# ----------------------------------------------------------------------------
+# Amplifier large-signal curve
+# ----------------------------------------------------------------------------
+# amplifier_curve.txt is gm 60 uS saturating at 1.7 uA with knee 3 when
+# sourcing and at 2.0 uA with knee 6 when sinking, every 5 mV.
+
+test saturate-known {at the limit a knee of 2 gives the limit over root 2, either sign} -body {
+    list [format %.4f [expr {[params::saturate 2e-6 2e-6 2.0] * 1e6}]] \
+         [format %.4f [expr {[params::saturate -2e-6 2e-6 2.0] * 1e6}]] \
+         [format %.4f [expr {[params::saturate 1e-9 2e-6 2.0] * 1e9}]] \
+         [format %.4f [expr {[params::saturate 1e-3 2e-6 30.0] * 1e6}]]
+} -result {1.4142 -1.4142 1.0000 2.0000}
+
+test curve-read {the curve is read as errors and currents} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    list [llength $errors] [format %.3f [lindex $errors 0]] \
+         [format %.4f [expr {[lindex $currents end] * 1e6}]]
+} -result {61 -0.150 1.6962}
+
+test knee-known {knees of 3 when sourcing and 6 when sinking are fitted} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    list [format %.3f [params::knee_fit $errors $currents 60e-6 1.7e-6 1]] \
+         [format %.3f [params::knee_fit $errors $currents 60e-6 2.0e-6 -1]]
+} -result {3.000 6.000}
+
+test knee-mirrored {the curve mirrored about zero swaps the knees} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    set mirrored_errors [lreverse [lmap error $errors {expr {-$error}}]]
+    set mirrored_currents [lreverse [lmap current $currents {expr {-$current}}]]
+    list [format %.3f [params::knee_fit $mirrored_errors $mirrored_currents 60e-6 2.0e-6 1]] \
+         [format %.3f [params::knee_fit $mirrored_errors $mirrored_currents 60e-6 1.7e-6 -1]]
+} -result {6.000 3.000}
+
+test knee-curve-error {the fitted curve follows the sweep within 1 pA} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    set fitted [params::saturated_curve $errors 60e-6 1.7e-6 3.0 2.0e-6 6.0]
+    expr {[lindex [params::worst_difference $fitted $currents] 0] < 1e-12}
+} -result 1
+
+test knee-swapped-sign {a curve of the wrong sign fails} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    params::knee_fit $errors [lmap current $currents {expr {-$current}}] 60e-6 1.7e-6 1
+} -returnCodes error -match glob -result {curve reaches * on side 1, not half of its limit *}
+
+test knee-hard-clip {a hard clip runs the knee to the end of its range} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    set clipped [lmap error $errors {expr {max(-2.0e-6, min(1.7e-6, 60e-6 * $error))}}]
+    params::knee_fit $errors $clipped 60e-6 1.7e-6 1
+} -returnCodes error -match glob -result {knee on side 1 runs to the end of its range *}
+
+test knee-one-side {a sweep that never sinks fails on the sink side} -body {
+    lassign [params::read_curve [case amplifier_curve.txt]] errors currents
+    params::knee_fit [lrange $errors 30 end] [lrange $currents 30 end] 60e-6 2.0e-6 -1
+} -returnCodes error -result {curve holds 0 points on side -1, fewer than 4}
+
+test curve-garbled {a curve line with two columns fails} -body {
+    params::read_curve [case amplifier_curve_garbled.txt]
+} -returnCodes error -match glob -result {garbled curve line *}
+
+test curve-missing {a missing curve fails} -body {
+    params::read_curve [case no_such_curve.txt]
+} -returnCodes error -match glob -result {cannot read *}
+
+test curve-out-of-order {errors that do not rise fail} -body {
+    set lines [lreverse [split [string trim [read_case amplifier_curve.txt]] \n]]
+    params::read_curve [makeFile [join $lines \n] curve_reversed.txt]
+} -cleanup {
+    removeFile curve_reversed.txt
+} -returnCodes error -match glob -result {curve errors do not rise at *}
+
+# ----------------------------------------------------------------------------
 # Worst difference
 # ----------------------------------------------------------------------------
 

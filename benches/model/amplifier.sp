@@ -49,6 +49,19 @@ meas ac supply_low find supply_f at=100
 echo "gsup_ea_s = $&supply_low"
 alter vsupply acmag=0
 
+* large-signal curve, output current against the error at fb
+op
+let fb_level = v(fb)
+let low = fb_level - 0.15
+let high = fb_level + 0.15
+set fb_value = $&fb_level
+set low_value = $&low
+set high_value = $&high
+dc vfb $low_value $high_value 0.5m
+let error = v(fb) - $fb_value
+let current = i(vpg)
+wrdata amplifier_curve.txt error current
+
 * full-steer currents
 alter vfb dc = 1.0
 op

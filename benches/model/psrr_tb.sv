@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------------
 // Writes tone_model.txt (time, vdd, time, vout) over the window once the
 // start-up has settled, then codes.txt with the output at codes -8, 0, +7.
+// The model steps once a supply update. A supply step taken between model
+// steps reaches pg through the feed-forward capacitance as one short pulse,
+// and the samples then catch a sawtooth.
 
 `timescale 1ns / 1ps
 `include "loden_params.svh"
@@ -10,7 +13,7 @@
 module psrr_tb #(
   parameter real tone_hz  = 10e3,
   parameter real update_s = 10e-9,   // far faster than the loop responds
-  parameter real step_s   = 1e-9,
+  parameter real step_s   = 10e-9,   // one model step a supply update
   parameter int  decimate = 20,      // updates a sample
   parameter int  settle   = 500,     // samples before the window
   parameter int  window   = 2000,    // four periods at 10 kHz
