@@ -63,10 +63,11 @@ blocks: netlists
 # ----------------------------------------------------------------------------
 # Rejection from 100 Hz to 10 MHz, the load step and the start-up on the
 # real-number model at tt, next to the transistors' figures, outside CI.
-# Writes doc/model_runs.rst, failed records included.
+# Writes doc/model_runs.rst, failed records included. SCHEMATIC=1 takes the
+# drawn blocks from their schematics.
 
 model-runs: netlists layout
-	tclsh model/model_runs.tcl
+	tclsh model/model_runs.tcl $(if $(SCHEMATIC),-schematic)
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

@@ -14,6 +14,14 @@ set work   [file join $root build model_runs]
 set corner tt
 set failed 0
 
+# -schematic runs the transistor benches on the schematics, for a drawn
+# block whose layout lags its schematic
+switch -- $argv {
+    ""           { set view {} }
+    "-schematic" { set view {--schematic} }
+    default      { puts stderr "usage: model_runs.tcl ?-schematic?"; exit 2 }
+}
+
 proc run_logged {log args} {
     if {[catch {exec {*}$args >& $log}]} {
         error "[lindex $args 0] failed (see [file tail $log])"
@@ -22,9 +30,9 @@ proc run_logged {log args} {
 
 # One signoff bench at tt, and the folder it ran in
 proc bench_at_corner {bench} {
-    global work corner
+    global work corner view
     run_logged [file join $work signoff_$bench.log] \
-        signoff sim signoff/loden.toml $bench --corner $corner --samples 0 -j 1
+        signoff sim signoff/loden.toml $bench --corner $corner --samples 0 -j 1 {*}$view
     return [file join build signoff loden.sim.$bench spec $bench $corner]
 }
 
@@ -195,6 +203,12 @@ proc table {header rows} {
     return [join $lines \n]
 }
 
+if {$view eq ""} {
+    set blocks "loden_bias and loden_ea from their extracted layouts"
+} else {
+    set blocks "every block from its schematic"
+}
+
 set commit [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain --untracked-files=no] ne ""} {
     append commit " with uncommitted changes"
@@ -212,6 +226,7 @@ tt by the model bench. They were written by ``make model-runs`` on commit
 $commit. Each transistor figure comes from the same corner, from the
 model bench's own AC run for the rejection and from
 ``signoff sim signoff/loden.toml loadstep`` and ``startup`` for the rest.
+Both the model's parameters and the transistor figures took $blocks.
 
 1. Supply rejection at 5 mA
 ---------------------------
