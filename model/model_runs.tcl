@@ -226,7 +226,8 @@ tt by the model bench. They were written by ``make model-runs`` on commit
 $commit. Each transistor figure comes from the same corner, from the
 model bench's own AC run for the rejection and from
 ``signoff sim signoff/loden.toml loadstep`` and ``startup`` for the rest.
-Both the model's parameters and the transistor figures took $blocks.
+Both the model's parameters and the transistor figures took
+$blocks.
 
 1. Supply rejection at 5 mA
 ---------------------------
