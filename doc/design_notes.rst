@@ -252,3 +252,40 @@ with 0.15 V across 450 kohm, which brings the branch near 20 uV² at
 fs_hot. The sinks share their gate with the diode MSR, whose noise then
 reaches pg through MSX and, with the opposite sign, through MSN and the
 mirror, so it cancels (MSR gives 1.4e-15 V² against 2.4e-12 V² for MSX).
+
+21. Pass gate charges taken as reciprocal
+=========================================
+
+The model used the drain's capacitance to the gate (112 fF) in the gate's
+equation as well, so pg saw 214 fF from the supply where the gate's own
+charge gives 318 fF. With the feed-forward in place this alone put the
+model 1.02 dB from the transistors at 10 kHz (tt). The pass bench now
+measures the gate's charge with the drain driven, and the gate equation
+takes cgs_p_f and cgd_p_f while the output equation takes cdg_p_f and
+cdb_p_f, which gives 0.52 dB (model bench at tt, schematic).
+
+22. One slope factor for the pass device
+========================================
+
+The slope factor n_pass is now fitted at the light-load point of the pass
+bench (50 uA plus the divider), which cures the ringing of the model at
+50 uA (a 50 to 60 uA step rebounds 191 uV against 294 uV from the
+transistors, where the typed n of 1.3 gave 30 uV). The short pass device
+keeps gm/I near 14.5 /V from 1 uA to 250 uA, which the EKV law cannot
+follow, so gm_p is then 9 to 13% low between 0.5 and 2 mA. The model's
+0.5 to 5 mA load step overshoots 83.0 mV against 68.5 mV from the
+transistors at tt (``make model-runs`` on commit 361d064, schematic). With
+the fitted amplifier curve and n of 1.3 the same step matched within
+2 mV, so the difference comes from the slope factor. A mobility term and a
+series resistance were tried in scratch fits and did not bring the
+mid-range gm within 6%. The load step stays a recorded difference, and the
+rejection at 10 kHz, which the model row judges, is within 1 dB at every
+corner.
+
+23. Model tone on a staircase again
+===================================
+
+With Cx feeding pg, each 10 ns supply step reached pg as a one-step pulse
+when the model stepped every 1 ns, and the samples caught a sawtooth
+(56.76 dB at tt against 55.68 dB from the model's own linear solution).
+The model now steps once per supply update.
