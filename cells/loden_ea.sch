@@ -397,3 +397,15 @@ C {devices/lab_pin.sym} 5820 -220 0 1 {name=l266 lab=vss}
 C {devices/lab_pin.sym} 5780 -250 0 0 {name=l267 lab=en_b}
 C {devices/lab_pin.sym} 5820 -250 0 1 {name=l268 lab=vss}
 T {inj held at vss while disabled} 5740 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 -800 0 0 {name=MK L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 6220 -830 0 1 {name=l300 lab=inj}
+C {devices/lab_pin.sym} 6220 -770 0 1 {name=l301 lab=vss}
+C {devices/lab_pin.sym} 6180 -800 0 0 {name=l302 lab=cg}
+C {devices/lab_pin.sym} 6220 -800 0 1 {name=l303 lab=xf}
+T {clamps inj once the local loop
+saturates with cg low, after a fast
+supply rise; off by Vgs(MCG) otherwise,
+in the well of MLV} 6140 -755 0 0 0.2 0.2 {}

@@ -60,14 +60,14 @@ name   = "ramp_overshoot"
 figure = "supply_ramp.ramp_overshoot_mv"
 max    = 250
 unit   = "mV"
-about  = "Output overshoot, supply ramp 0 to vdd in 100 us, enable high (load step limit)"
+about  = "Output overshoot, supply ramp 0 to vdd in 100, 10 or 2 us, enable high (load step limit)"
 
 [[spec]]
 name   = "ramp_settling"
 figure = "supply_ramp.ramp_settle_us"
 max    = 20
 unit   = "us"
-about  = "Output within 1% after the supply ramp ends, enable high (start-up limit)"
+about  = "Output within 1% after a supply ramp of 100, 10 or 2 us ends, enable high (start-up limit)"
 }
 
 # ----------------------------------------------------------------------------

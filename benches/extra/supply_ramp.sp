@@ -1,13 +1,14 @@
 * loden supply ramp testbench
 * ----------------------------------------------------------------------------
-* supply_ramp.sp  supply from 0 to its corner value in 100 us, enable high
+* supply_ramp.sp  supply from 0 to its corner value, enable high
 * ----------------------------------------------------------------------------
 
 .include netlist/loden.spice
 
 * The supply, not the corner's fixed source, ramps here, and enable follows
 * it through 100 ohm.
-vsupply vdd 0 pwl(0 0 100u {vdd})
+.param ramp_time = 100u
+vsupply vdd 0 pwl(0 0 {ramp_time} {vdd})
 vref ref_src 0 dc 0.9
 rref ref_src vref 1k
 vtrim0 trim0 0 0
@@ -23,20 +24,30 @@ x1 vdd 0 vref vout en trim0 trim1 trim2 trim3 loden
 .control
 set num_threads=1
 save v(vout)
-tran 10n 150u
-meas tran v_final avg v(vout) from=145u to=150u
-meas tran v_peak max v(vout) from=0 to=150u
 
-* settling after the ramp ends, against 1% of the final output
-let error = abs(v(vout) - v_final) / v_final
-meas tran t_out when error=0.01 cross=last
-let ramp_settle_us = (t_out - 100u) * 1e6
-if ramp_settle_us < 0
-  let ramp_settle_us = 0
+* ramps of 100, 10 and 2 us, each followed by 50 us at the full supply
+foreach ramp 100e-6 10e-6 2e-6
+  alterparam ramp_time = $ramp
+  reset
+  let stop = $ramp + 50e-6
+  tran 10n $&stop
+  let last = stop - 5e-6
+  meas tran v_final avg v(vout) from=$&last to=$&stop
+  meas tran v_peak max v(vout) from=0 to=$&stop
+
+  * settling after the ramp ends, against 1% of the final output
+  let error = abs(v(vout) - v_final) / v_final
+  meas tran t_out when error=0.01 cross=last
+  let ramp_settle_us = (t_out - $ramp) * 1e6
+  if ramp_settle_us < 0
+    let ramp_settle_us = 0
+  end
+  let ramp_overshoot_mv = (v_peak - v_final) * 1000
+  echo "ramp_us = $ramp"
+  echo "ramp_peak_v = $&v_peak"
+  echo "ramp_overshoot_mv = $&ramp_overshoot_mv"
+  echo "ramp_settle_us = $&ramp_settle_us"
+  destroy all
 end
-let ramp_overshoot_mv = (v_peak - v_final) * 1000
-echo "ramp_peak_v = $&v_peak"
-echo "ramp_overshoot_mv = $&ramp_overshoot_mv"
-echo "ramp_settle_us = $&ramp_settle_us"
 .endc
 .end
