@@ -7,16 +7,17 @@
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# One row of resistors runs along the top, all with their ends at the
-# bottom on one line (res_y): from the left the RSR/RZG group, the RSX/RSN
-# group, the RS9/RS10 group, the RS6 group and the load bank. Under the left
-# three groups lie a channel of metal2 tracks and the servo capacitor, with
-# the four MIM capacitors above them all, so that part is wired on metal1
-# and metal2 only. Under the load bank's ends come the PMOS row, the NMOS
-# row and the input pair, with out1 and out2 on metal3 columns (out_x).
-# The feed-forward devices stand in two columns east of the load.
+# One row of resistors runs along the top, all with their near ends on one
+# line (res_y): from the left the RSR/RZG group, the RSX/RSN group, the
+# RS9/RS10 group, the RS11/RS6/RS8/RS12 group and the load. Under the left
+# three groups lie a channel of metal2 tracks, the matched sinks MSR, MSN
+# and MSX, and the servo capacitor MCS, with the Cx array over all of them,
+# so that part is wired on metal1 and metal2 only. Under the load come the
+# PMOS row, the NMOS row and the input pair, with out1 and out2 on metal3.
+# The rest of the feed-forward branch stands in a column west of the row,
+# joined by metal3 spines.
 
-set res_y       0.0     ;# bottom of every resistor body
+set res_y       0.0     ;# near ends of every resistor
 set left_x      0.0     ;# left edge of the RSR/RZG group's poly
 
 # ----------------------------------------------------------------------------
@@ -24,7 +25,7 @@ set left_x      0.0     ;# left edge of the RSR/RZG group's poly
 # ----------------------------------------------------------------------------
 # Coordinates are in um and snap to the 5 nm grid. Contact cuts are kept
 # back and painted after all metal, because metal painted over a cut
-# replaces it (design note 14).
+# replaces it.
 
 proc grid {value} {
     return [expr {round($value * 200)}]
@@ -113,21 +114,19 @@ proc pin {name layer x y index} {
 
 # Tap ring on the centre lines x1 y1 x2 y2, 0.17 um wide, with contacts
 # along each side and local interconnect all round.
-proc tapring {x1 y1 x2 y2 {kind p}} {
-    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+proc tapring {x1 y1 x2 y2} {
     set h 0.085
-    foreach layer [list $diff locali] {
+    foreach layer {psubdiff locali} {
         rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
         rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
         rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
         rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
     }
     set e 0.4
-    cut $cont [expr {$x1 + $e}] [expr {$y1 - $h}] [expr {$x2 - $e}] [expr {$y1 + $h}]
-    cut $cont [expr {$x1 + $e}] [expr {$y2 - $h}] [expr {$x2 - $e}] [expr {$y2 + $h}]
-    cut $cont [expr {$x1 - $h}] [expr {$y1 + $e}] [expr {$x1 + $h}] [expr {$y2 - $e}]
-    cut $cont [expr {$x2 - $h}] [expr {$y1 + $e}] [expr {$x2 + $h}] [expr {$y2 - $e}]
+    cut psubdiffcont [expr {$x1 + $e}] [expr {$y1 - $h}] [expr {$x2 - $e}] [expr {$y1 + $h}]
+    cut psubdiffcont [expr {$x1 + $e}] [expr {$y2 - $h}] [expr {$x2 - $e}] [expr {$y2 + $h}]
+    cut psubdiffcont [expr {$x1 - $h}] [expr {$y1 + $e}] [expr {$x1 + $h}] [expr {$y2 - $e}]
+    cut psubdiffcont [expr {$x2 - $h}] [expr {$y1 + $e}] [expr {$x2 + $h}] [expr {$y2 - $e}]
 }
 
 # ----------------------------------------------------------------------------
@@ -135,7 +134,9 @@ proc tapring {x1 y1 x2 y2 {kind p}} {
 # ----------------------------------------------------------------------------
 
 # A generated device with its bounding box centred on (x, y), or with its
-# lower left corner there when corner is set; flip mirrors it in x.
+# lower left corner there when corner is set; flip mirrors it in x. Each
+# device is generated far away first, because the generator drops a cell
+# drawn on an exact copy of itself.
 set placed 0
 proc place {name device x y params {corner 0} {flip 0}} {
     set away [expr {-40000 - 4000 * [incr ::placed]}]
@@ -166,9 +167,9 @@ set row_gap   1.09     ;# added to W for the row pitch of an array
 set ring_side 0.57     ;# outer strip to guard ring centre line
 set ring_end  0.51     ;# gate bar to guard ring centre line
 
-proc mos {name device x y w l {nf 1} {m 1} {extra {}}} {
+proc mos {name device x y w l {nf 1} {m 1}} {
     set p [string match pfet* $device]
-    place $name $device $x $y [concat [list w $w l $l nf $nf m $m guard 1] $extra]
+    place $name $device $x $y [list w $w l $l nf $nf m $m guard 1]
     set ::dev($name) [dict create x $x y $y w $w l $l nf $nf m $m \
         bar [expr {$p ? 0.32 : 0.275}]]
 }
@@ -197,28 +198,33 @@ proc ring_r {name} {return [expr {[sx $name [dv $name nf]] + $::ring_side}]}
 proc ring_t {name} {return [expr {[bar $name 1 [expr {[dv $name m] - 1}]] + $::ring_end}]}
 proc ring_b {name} {return [expr {[bar $name -1 0] - $::ring_end}]}
 
-# Source strip k tied to the device's own ring on local interconnect,
-# towards the nearer side ring
+# Strip k tied to the device's own ring on local interconnect, towards
+# the nearer side ring
 proc tie {name k {r 0}} {
     set x [sx $name $k]
     set y [ry $name $r]
+    set h [expr {min(0.25, [dv $name w] / 2.0)}]
     if {$k == 0} {
-        rect locali [expr {[ring_l $name] - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
+        rect locali [expr {[ring_l $name] - 0.085}] [expr {$y - $h}] [expr {$x + 0.085}] [expr {$y + $h}]
     } else {
-        rect locali [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {[ring_r $name] + 0.085}] [expr {$y + 0.25}]
+        rect locali [expr {$x - 0.085}] [expr {$y - $h}] [expr {[ring_r $name] + 0.085}] [expr {$y + $h}]
     }
 }
 
-# Ring to metal1 at (x, y) on one of its sides
-proc ring_mcon {x y {along v}} {
-    mcon $x $y $along
+# Strip k down or up on metal2 to a track at y, joining it there
+proc drop {name k y from {r 0}} {
+    set x [sx $name $k]
+    set y0 [expr {[ry $name $r] + $from}]
+    via1 $x $y0
+    vwire metal2 $x $y0 $y
+    return $x
 }
 
 # ----------------------------------------------------------------------------
 # Top cell
 # ----------------------------------------------------------------------------
 # The folder is emptied first, because Magic would otherwise load and add
-# to an earlier top cell (design note 14).
+# to an earlier top cell.
 
 set out_dir build/layout/loden_ea
 file delete -force $out_dir
@@ -236,11 +242,8 @@ snap internal
 # of one group stand side by side at the generator's own pitch inside one
 # tap ring, with a straight dummy at each end. Magic extracts a snake of n
 # fingers of length f as n*f - 4.16 + 0.13*(n - 1) um for res_high_po_0p35
-# and n*f + 1.20 - 0.21*(n - 1) um for res_high_po_0p69 (measured by
-# extraction of single units), so the finger lengths below give the
-# schematic's lengths to 0.01 um (checked by extracting the drawn row).
-# Units of one resistor in series add end contacts; LVS compares the summed
-# lengths, and their resistance is not yet compensated.
+# and n*f + 1.20 - 0.21*(n - 1) um for res_high_po_0p69, so the finger
+# lengths below give the schematic's lengths to 0.01 um.
 
 set pitch(0p35) 0.83
 set pitch(0p69) 1.17
@@ -280,28 +283,27 @@ proc fx {name i} {
     lassign $::unit($name) x n f flip kind
     return [expr {$x + $::rwidth($kind) / 2.0 + $i * $::pitch($kind)}]
 }
-# bottom ends: a is the left finger, b the right one (for an even unit)
+# near ends: a is the left finger, b the right one (for an even unit)
 proc ea {name} {return [fx $name 0]}
 proc eb {name} {return [fx $name [expr {[lindex $::unit($name) 1] - 1}]]}
 
 set head_y  [expr {$res_y + 1.08}]
 set ringb_y [expr {$res_y - $ring_gap}]
 
-# bottom end tied to the ring below on local interconnect
+# near end tied to the ring below on local interconnect
 proc end_vss {x} {
     rect locali [expr {$x - 0.085}] [expr {$::ringb_y - 0.085}] [expr {$x + 0.085}] [expr {$::res_y + 0.6}]
 }
-# two neighbouring bottom ends joined on local interconnect
+# two neighbouring near ends joined on local interconnect
 proc end_join {x1 x2 {y {}}} {
     if {$y eq {}} {set y $::head_y}
     rect locali [expr {min($x1, $x2)}] [expr {$y - 0.3}] [expr {max($x1, $x2)}] [expr {$y + 0.3}]
 }
-# bottom end down to a metal2 track on metal1
+# near end down to a metal2 track on metal1
 proc end_track {x track} {
     mcon $x $::head_y
     rect metal1 [expr {$x - 0.115}] [expr {$track - 0.16}] [expr {$x + 0.115}] [expr {$::head_y + 0.3}]
     via1 $x $track
-    lappend ::reach($track) $x
 }
 
 set dummies 0
@@ -320,39 +322,19 @@ set x [group g2 0p35 [expr {$x + 2 * $ring_gap}] {
 set x [group g3 0p35 [expr {$x + 2 * $ring_gap}] {
     - 1 35.32 0   rs9a 4 35.32 0   rs10a 4 35.32 0   rs10b 4 35.32 0   rs9b 4 35.32 0   - 1 35.32 0
 }]
-set g3_edge [expr {$x + $ring_gap + 0.085}]
-# A gap for the metal3 columns that carry the left channel's nets down
-set column_x0 [expr {$g3_edge + 0.7}]
-set column_pitch 0.8
+set band_r [expr {$x + $ring_gap + 0.085}]
 # RS11 RS6 RS8 RS12 of 70 um, two fingers each, in the order of their PMOS
-set x [group g4 0p35 [expr {$column_x0 + 6 * $column_pitch + 1.2}] {
+set x [group g4 0p35 [expr {$x + 2 * $ring_gap}] {
     - 1 37.02 0   rs11 2 37.02 0   rs6 2 37.02 0   rs8 2 37.02 0   rs12 2 37.02 0   - 1 37.02 0
 }]
 # Load: RL1 (A) and RL2 (B) as two units of 200 um each, ABBA. A unit of
 # seven fingers ends at the bottom on one side and at the top on the
 # other, so the units join at the far end and the near ends carry only
 # out1, out2 and vdd.
-set rl_x0 [expr {$x + 2 * $ring_gap}]
-set x [group rl 0p69 $rl_x0 {
+set x [group rl 0p69 [expr {$x + 2 * $ring_gap}] {
     - 1 33.94 0   rla1 7 28.58 1   rlb1 7 28.58 0   rlb2 7 28.58 1   rla2 7 28.58 0   - 1 33.94 0
 }]
-set right_res [expr {$x + $ring_gap + 0.085}]
-
-# ----------------------------------------------------------------------------
-# Resistor ends
-# ----------------------------------------------------------------------------
-# Channel tracks on metal2 under the row, from the top: the cross joins of
-# RSX and RS9, the cross join of RSN, then ssr cz cg ssx ssn s10 s9, which
-# go down the metal3 columns in the gap after the RS9/RS10 group.
-
-proc ch {k} {
-    return [expr {$::res_y - 1.25 - 0.56 * $k}]
-}
-set column_nets {ssr cz cg ssx ssn s10 s9}
-foreach net $column_nets k {2 3 4 5 6 7 8} j {0 1 2 3 4 5 6} {
-    set track($net) [ch $k]
-    set column($net) [expr {$column_x0 + $j * $column_pitch}]
-}
+set right_edge [expr {$x + $ring_gap + 0.085}]
 
 foreach name $dummy_list {
     lassign $unit($name) ux n f flip kind
@@ -362,12 +344,24 @@ foreach name $dummy_list {
         [expr {$res_y + $f + $ring_gap + 0.085}]
 }
 
+# ----------------------------------------------------------------------------
+# Channel under the resistor row
+# ----------------------------------------------------------------------------
+# Metal2 tracks, from the top: the cross joins with cg and cz west, then
+# pbias and pg between the west column and the core, then nsk and s10,
+# then ssr ssn ssx and s9. Under the RS11 group the same heights carry
+# vdd, s12, s8, s6 and s11 to the PMOS row.
+
+proc ch {k} {
+    return [expr {$::res_y - 1.25 - 0.56 * $k}]
+}
+
 # RSR and RZG
 end_vss [ea rsr1]
 end_join [eb rsr1] [ea rsr2]
-end_track [eb rsr2] $track(ssr)
-end_track [ea rzg] $track(cz)
-end_track [eb rzg] $track(cg)
+end_track [eb rsr2] [ch 5]
+end_track [ea rzg] [ch 1]
+end_track [eb rzg] [ch 0]
 
 # RSX and RSN
 end_vss [ea rsx1]
@@ -378,56 +372,44 @@ end_join [eb rsx2] [ea rsx3]
 end_track [eb rsx3] [ch 0]
 end_track [ea rsx4] [ch 0]
 hwire metal2 [ch 0] [eb rsx3] [ea rsx4]
-end_track [eb rsx4] $track(ssx)
+end_track [eb rsx4] [ch 5]
 end_vss [ea rsn1]
 end_join [eb rsn1] [ea rsn2]
 end_track [eb rsn2] [ch 1]
 end_track [ea rsn3] [ch 1]
 hwire metal2 [ch 1] [eb rsn2] [ea rsn3]
 end_join [eb rsn3] [ea rsn4]
-end_track [eb rsn4] $track(ssn)
+end_track [eb rsn4] [ch 5]
 
 # RS9 and RS10
 end_vss [ea rs9a]
 end_track [eb rs9a] [ch 0]
 end_track [ea rs9b] [ch 0]
 hwire metal2 [ch 0] [eb rs9a] [ea rs9b]
-end_track [eb rs9b] $track(s9)
+end_track [eb rs9b] [ch 5]
 end_vss [ea rs10a]
 end_join [eb rs10a] [ea rs10b]
-end_track [eb rs10b] $track(s10)
+end_track [eb rs10b] [ch 4]
 
-# the seven nets to their columns
-foreach net $column_nets end [list [eb rsr2] [ea rzg] [eb rzg] [eb rsx4] [eb rsn4] [eb rs10b] [eb rs9b]] {
-    hwire metal2 $track($net) $end $column($net)
-    via2 $column($net) $track($net)
-}
-
-# RS6 group: left ends on vdd, right ends down to the s tracks above the
-# PMOS row, which share the channel's heights right of the columns.
-set vdd_top 38.3
-set c1(pbias) [ch 0]
-foreach net {s11 s6 s8 s12} k {1 2 3 4} {
-    set c1($net) [ch $k]
-}
-foreach name {rs11 rs6 rs8 rs12} net {s11 s6 s8 s12} {
-    mcon [ea $name] $head_y
-    stack [ea $name] $head_y
-    vwire metal3 [ea $name] $head_y $vdd_top
-    end_track [eb $name] $c1($net)
+# RS11 group: vdd ends on the top track, s ends on the four below, the
+# lowest for the leftmost PMOS, so no drop to the row crosses a track.
+foreach name {rs11 rs6 rs8 rs12} net {s11 s6 s8 s12} k {4 3 2 1} {
+    end_track [ea $name] [ch 0]
+    end_track [eb $name] [ch $k]
     set s_end($net) [eb $name]
+    set s_track($net) [ch $k]
 }
 
-# Load: bottom ends out1 vdd | out2 vdd; far ends RL1 on a metal2 track,
-# RL2 on local interconnect.
+# ----------------------------------------------------------------------------
+# Load ends
+# ----------------------------------------------------------------------------
+# Near ends: out1 vdd | out2 vdd. Far ends: RL1 on a metal2 track, RL2 on
+# local interconnect.
+
 set out1_x [fx rla1 6]
 set out2_x [fx rlb2 6]
 set core_x [expr {($out1_x + $out2_x) / 2.0}]
-foreach x [list [fx rlb1 0] [fx rla2 0]] {
-    mcon $x $head_y
-    stack $x $head_y
-    vwire metal3 $x $head_y $vdd_top
-}
+set load_vdd [list [fx rlb1 0] [fx rla2 0]]
 foreach x [list $out1_x $out2_x] {
     mcon $x $head_y
     stack $x $head_y
@@ -441,37 +423,97 @@ hwire metal2 $far_y [fx rla1 0] [fx rla2 6]
 end_join [fx rlb1 6] [fx rlb2 0] $far_y
 
 # ----------------------------------------------------------------------------
+# Matched sinks MSR, MSN and MSX
+# ----------------------------------------------------------------------------
+# One row under the channel, all W 4 L 8 fingers in the same orientation,
+# sources on the left. The gates join along the top bars as nsk.
+
+set ff_top  -5.2        ;# ring centre line at the top of the row
+set ff_y    [expr {$ff_top - 2.785}]
+mos msr nfet_01v8 24.44 $ff_y 4 8 2
+mos msn nfet_01v8 38.59 $ff_y 4 8
+mos msx nfet_01v8 48.59 $ff_y 4 8
+set nsk_y [bar msx 1]
+
+# nsk: the gates, the drain of MSR and the track west
+hwire metal1 $nsk_y 5.6 [gx msx 0]
+rect metal1 [expr {[sx msr 1] - 0.115}] [expr {$ff_y + 1.9}] [expr {[sx msr 1] + 0.115}] $nsk_y
+via1 5.6 $nsk_y
+vwire metal2 5.6 $nsk_y [ch 4]
+
+# sources to ssr, ssn and ssx on the lowest track
+drop msr 0 [ch 5] 0.8
+drop msr 2 [ch 5] 0.8
+hwire metal2 [ch 5] [eb rsr2] [sx msr 2]
+drop msn 0 [ch 5] 0.8
+hwire metal2 [ch 5] [sx msn 0] [eb rsn4]
+drop msx 0 [ch 5] 0.8
+hwire metal2 [ch 5] [eb rsx4] [sx msx 0]
+
+# n8 east on metal1 under the row, inj west on metal2 below it
+set n8_y   -11.31
+set inj_y  -12.0
+drop msn 1 $n8_y -0.8
+via1 [sx msn 1] $n8_y h
+drop msx 1 $inj_y -0.8
+
+# ----------------------------------------------------------------------------
 # Servo capacitor MCS
 # ----------------------------------------------------------------------------
-# W 10 L 20, three gates in each of two rows, under the channel. Every
-# strip is vss through a metal1 strap along its row to the ring; the gates
-# join at their bars and take servo on the upper row's top bars.
+# W 20 L 20, three gates in one row. Every strip is vss through a metal1
+# strap to the ring; the gates join on their top bars as servo.
 
-set mcs_x [expr {($left_x + $g3_edge) / 2.0}]
-set mcs_top [expr {[ch 8] - 0.55}]
-mos mcs nfet_01v8_lvt $mcs_x [expr {$mcs_top - 11.595}] 10 20 3 2
-foreach r {0 1} {
-    hwire metal1 [ry mcs $r] [expr {[ring_l mcs]}] [expr {[ring_r mcs]}]
-    mcon [ring_l mcs] [ry mcs $r]
-    mcon [ring_r mcs] [ry mcs $r]
-}
-set mid_y [expr {([bar mcs 1 0] + [bar mcs -1 1]) / 2.0}]
-for {set i 0} {$i < 3} {incr i} {
-    set x [gx mcs $i]
-    rect metal1 [expr {$x - 1.0}] [expr {[bar mcs 1 0] - 0.115}] [expr {$x + 1.0}] [expr {[bar mcs -1 1] + 0.115}]
-}
-hwire metal1 [bar mcs 1 1] [gx mcs 0] [gx mcs 2]
+set mcs_x [expr {($left_x + $band_r) / 2.0 - 0.1}]
+mos mcs nfet_01v8_lvt $mcs_x [expr {-12.6 - 10.785}] 20 20 3
+set servo_y [bar mcs 1]
+hwire metal1 [ry mcs] [ring_l mcs] [ring_r mcs]
+mcon [ring_l mcs] [ry mcs]
+mcon [ring_r mcs] [ry mcs]
 
+# vss: the resistor rings and the sinks' rings down to the MCS ring,
+# the sinks' rings joined on local interconnect
+set x [expr {$left_x + 2.5}]
+mcon $x $ringb_y
+mcon $x [ring_t mcs]
+vwire metal1 $x $ringb_y [ring_t mcs]
+foreach {a b} {msr msn msn msx} {
+    hwire locali $ff_y [ring_r $a] [ring_l $b]
+}
+set x [ring_l msr]
+mcon $x $ff_y
+mcon $x [ring_t mcs]
+vwire metal1 $x $ff_y [ring_t mcs]
+
+# ----------------------------------------------------------------------------
+# Cx array
+# ----------------------------------------------------------------------------
+# Four units of 30.2 um in two columns (the generator stops at 30 um unless
+# its limits are raised). The bottom plates are filled into one metal3
+# plate on vdd; the top plates' stubs rise over the resistor row and join
+# on metal4 as inj.
+
+set mim_x 32.86
+set mim_y -2.4
+place cx cap_mim_m3_1 $mim_x $mim_y {w 30.2 l 30.2 nx 2 ny 2 wmax 30.2 lmax 30.2}
+set plate_l [expr {$mim_x - 32.66}]
+set plate_r [expr {$mim_x + 32.66}]
+rect metal3 $plate_l [expr {$mim_y - 31.2}] $plate_r [expr {$mim_y + 31.2}]
+set inj4_y 30.1
+foreach dx {-17.36 15.9} {
+    rect metal4 [expr {$mim_x + $dx - 0.26}] [expr {$mim_y + 31.0}] \
+        [expr {$mim_x + $dx + 0.26}] [expr {$inj4_y + 0.3}]
+}
 
 # ----------------------------------------------------------------------------
 # PMOS row, under the load's near ends
 # ----------------------------------------------------------------------------
 # M15 M11 | M6 MEN1 M8 | M12 M16, with the out1 and out2 columns between
 # M11 and M6 and between M8 and M12, a micron clear of each ring. Matched
-# devices see the same neighbours. Sources on the left; the gates are
-# contacted at the top, towards the load.
+# devices see the same neighbours. Sources on the left; the gates take
+# out1 and out2 at the top and pbias at the bottom.
 
-set pmos_y [expr {[ch 4] - 0.56 - 1.32}]
+set pmos_top  -4.15
+set pmos_y    [expr {$pmos_top - 1.83}]
 set pmos_list {
     m15  pfet_01v8_lvt -15.59 2 4
     m11  pfet_01v8_lvt -10.99 2 2
@@ -486,62 +528,59 @@ foreach {name device dx w l} $pmos_list {
 }
 rect nwell [expr {[ring_l m15] - 0.27}] [expr {[ring_b m15] - 0.27}] \
     [expr {[ring_r m16] + 0.27}] [expr {[ring_t m15] + 0.27}]
-# vdd rail on the rings' tops, up to the vdd risers of the load
-set prail_y [ring_t m15]
-hwire metal1 $prail_y [ring_l m15] [ring_r m16]
+
+# vdd rail on the rings' tops, fed from the load's vdd ends and the
+# RS11 group's vdd track
+hwire metal1 $pmos_top [ring_l m15] [ring_r m16]
 foreach {name device dx w l} $pmos_list {
-    mcon [dv $name x] $prail_y
+    mcon [dv $name x] $pmos_top h
 }
 foreach name {m15 m16} {
     tie $name 0
 }
-tie men1 [dv men1 nf]
+tie men1 1
+foreach x $load_vdd {
+    mcon $x $head_y
+    vwire metal1 $x $head_y $pmos_top
+}
+set vdd_drop [expr {[ring_l m15] + 0.6}]
+hwire metal2 [ch 0] [ea rs11] $vdd_drop
+via1 $vdd_drop [ch 0]
+vwire metal1 $vdd_drop [ch 0] $pmos_top
 
 # out1 and out2 on metal3 from the load's ends down to the pair
 foreach net {out1 out2} gates {{m11 m6} {m8 m12}} {
     set x [set ${net}_x]
     foreach g $gates {
-        set gxx [gx $g 0]
         set gy [bar $g 1]
-        stack $gxx $gy h
-        hwire metal3 $gy $gxx $x
+        stack [gx $g 0] $gy h
+        hwire metal3 $gy [gx $g 0] $x
     }
 }
 
-# sources to the RS6 group on the s tracks, pbias on its track
+# sources to the RS11 group
 foreach name {m11 m6 m8 m12} net {s11 s6 s8 s12} {
-    set x [sx $name 0]
-    via1 $x [expr {$pmos_y + 0.5}]
-    vwire metal2 $x [expr {$pmos_y + 0.5}] $c1($net)
-    via1 $x $c1($net)
-    hwire metal2 $c1($net) $s_end($net) $x
+    set x [drop $name 0 $s_track($net) 0.5]
+    hwire metal2 $s_track($net) $s_end($net) $x
 }
-# M15's gate would cross the s tracks, so it reaches pbias over the load
-# on metal3 and metal4
-set x [gx m16 0]
-via1 $x [bar m16 1] h
-vwire metal2 $x [bar m16 1] $c1(pbias)
-set pb4_y 20.0
-set x [gx m15 0]
-stack $x [bar m15 1] h
-vwire metal3 $x [bar m15 1] $pb4_y
-via3 $x $pb4_y
 
 # en to MEN1's gate on metal3, up over the load
-set en_y 35.6
+set en_top 33.0
 stack $core_x [bar men1 1] h
-vwire metal3 $core_x [bar men1 1] $en_y
+vwire metal3 $core_x [bar men1 1] $en_top
 
 # ----------------------------------------------------------------------------
 # NMOS row, M10 and M9 under M6 and M8
 # ----------------------------------------------------------------------------
-# Between the rows run pg, servo and ns on metal1; the drains come down on
-# metal2. The gates of M10 and M9 join on metal1 along their top bars.
+# Between the rows run pbias, pg, servo and ns on metal1; the drains come
+# down on metal2. The gates of M10 and M9 join on metal1 along their top
+# bars, which continues west as n8 to MSN.
 
-set c2(pg)    [expr {$pmos_y - 2.0}]
-set c2(servo) [expr {$pmos_y - 2.6}]
-set c2(ns)    [expr {$pmos_y - 3.2}]
-set nmos_y    [expr {$pmos_y - 3.8 - 2.275}]
+set rows(pbias) -8.5
+set rows(pg)    -9.06
+set rows(servo) -9.62
+set rows(ns)    -10.18
+set nmos_y      [expr {-10.8 - 2.785}]
 set nmos_list {
     m13 -11.99 2 4
     m10  -5.39 4 2
@@ -551,84 +590,100 @@ set nmos_list {
 foreach {name dx w l} $nmos_list {
     mos $name nfet_01v8 [expr {$core_x + $dx}] $nmos_y $w $l
 }
-tie m13 0
-tie m14 0
-# vss rail along the bottoms of the rings
+foreach name {m13 m14} {
+    tie $name 0
+}
+# vss rail along the bottoms of the rings, west to the MCS ring
 set nrail_y [ring_b m10]
-set vss_x [expr {$column_x0 + 7 * $column_pitch - 0.1}]
-hwire metal1 $nrail_y $vss_x [ring_r m14]
+hwire metal1 $nrail_y [ring_r mcs] [ring_r m14]
+mcon [ring_r mcs] $nrail_y
 foreach name {m13 m14} {
     vwire metal1 [dv $name x] [ring_b $name] $nrail_y
-    mcon [dv $name x] [ring_b $name]
+    mcon [dv $name x] [ring_b $name] h
 }
 foreach name {m10 m9} {
-    mcon [dv $name x] $nrail_y
+    mcon [dv $name x] $nrail_y h
 }
 
-# pg: M6 and M10 drains, MEN1 drain, east to MCG
-set x [sx m6 1]
-via1 $x [expr {$pmos_y - 0.5}]
-vwire metal2 $x [expr {$pmos_y - 0.5}] [expr {$nmos_y + 1.5}]
-via1 $x [expr {$nmos_y + 1.5}]
-via1 $x $c2(pg)
-set x [sx men1 0]
-via1 $x [expr {$pmos_y - 0.5}]
-vwire metal2 $x [expr {$pmos_y - 0.5}] $c2(pg)
-via1 $x $c2(pg)
-# n8: M8 drain, M9 drain and the two gates
-set x [sx m8 1]
-set n8_x $x
-via1 $x [expr {$pmos_y - 0.5}]
-vwire metal2 $x [expr {$pmos_y - 0.5}] [expr {$nmos_y - 1.5}]
-via1 $x [expr {$nmos_y + 1.5}]
-via1 $x [expr {$nmos_y - 1.5}]
-set gate_y [bar m9 1]
-hwire metal1 $gate_y [gx m10 0] $x
-via1 $x $gate_y h
-# ns: M11 and M13 drains, M12 drain, M13 and M14 gates
-set x [sx m11 1]
-via1 $x [expr {$pmos_y - 0.5}]
-vwire metal2 $x [expr {$pmos_y - 0.5}] [expr {[dv m13 y] + 0.5}]
-via1 $x [expr {[dv m13 y] + 0.5}]
-via1 $x $c2(ns)
-set x [sx m12 1]
-via1 $x [expr {$pmos_y - 0.5}]
-vwire metal2 $x [expr {$pmos_y - 0.5}] $c2(ns)
-via1 $x $c2(ns)
-foreach name {m13 m14} {
-    vwire metal1 [gx $name 0] [bar $name 1] $c2(ns)
+# pbias: the bottom bars of M15 and M16
+foreach name {m15 m16} {
+    vwire metal1 [gx $name 0] [bar $name -1] $rows(pbias)
 }
-hwire metal1 $c2(ns) [gx m13 0] [sx m12 1]
+hwire metal1 $rows(pbias) 55.2 [gx m16 0]
+
 # servo: M15, M16 and M14 drains
 foreach name {m15 m16} {
-    set x [sx $name 1]
-    via1 $x [expr {$pmos_y - 0.5}]
-    vwire metal2 $x [expr {$pmos_y - 0.5}] $c2(servo)
-    via1 $x $c2(servo)
+    drop $name 1 $rows(servo) -0.5
+    via1 [sx $name 1] $rows(servo) h
 }
-set x [sx m14 1]
-via1 $x [expr {[dv m14 y] + 0.5}]
-vwire metal2 $x [expr {[dv m14 y] + 0.5}] $c2(servo)
-via1 $x $c2(servo)
+drop m14 1 $rows(servo) 0.5
+via1 [sx m14 1] $rows(servo) h
+set servo_x 65.4
+hwire metal1 $rows(servo) $servo_x [sx m16 1]
+
+# pg: M6 and MEN1 drains, M10 drain
+drop m6 1 $rows(pg) -0.5
+vwire metal2 [sx m6 1] $rows(pg) [expr {$nmos_y + 1.5}]
+via1 [sx m6 1] [expr {$nmos_y + 1.5}]
+via1 [sx m6 1] $rows(pg) h
+drop men1 0 $rows(pg) -0.5
+via1 [sx men1 0] $rows(pg) h
+hwire metal1 $rows(pg) 54.5 [sx men1 0]
+
+# ns: M11 and M12 drains, M13 drain and the gates of M13 and M14
+foreach name {m11 m12} {
+    drop $name 1 $rows(ns) -0.5
+    via1 [sx $name 1] $rows(ns) h
+}
+drop m13 1 $rows(ns) 0.5
+via1 [sx m13 1] $rows(ns) h
+foreach name {m13 m14} {
+    via1 [gx $name 0] [bar $name 1] h
+    vwire metal2 [gx $name 0] [bar $name 1] $rows(ns)
+    via1 [gx $name 0] $rows(ns) h
+}
+hwire metal1 $rows(ns) [gx m13 0] [sx m12 1]
+
+# n8: M8 drain down to M9 drain and the gate line
+set n8_x [drop m8 1 [expr {$nmos_y - 1.5}] -0.5]
+via1 $n8_x [expr {$nmos_y + 1.5}]
+via1 $n8_x [expr {$nmos_y - 1.5}]
+hwire metal1 $n8_y [sx msn 1] $n8_x
+via1 $n8_x $n8_y h
 
 # ----------------------------------------------------------------------------
-# Mirror sources, s10 and s9, and n8 east
+# Core strip: links between the channel, the rows and MCS
 # ----------------------------------------------------------------------------
-# s10 and s9 run west under the NMOS row to their columns; n8 runs east on
-# the s10 height to MSN.
+# pbias and pg drop from their tracks east of the sinks; s9 and s10 run
+# down past MCS to their tracks under the NMOS row; servo joins the MCS
+# gate line.
 
-set c3(s10) [expr {$nmos_y - 3.3}]
-set c3(s9)  [expr {$nmos_y - 3.86}]
+foreach net {pbias pg} k {2 3} x {55.2 54.5} {
+    via1 $x [ch $k]
+    vwire metal2 $x [ch $k] $rows($net)
+    via1 $x $rows($net) h
+    set track_x($net) $x
+}
+
+set rows(s10) [expr {$nmos_y - 3.3}]
+set rows(s9)  [expr {$nmos_y - 3.86}]
+foreach net {s9 s10} k {5 4} x {61.7 62.4} name {rs9b rs10b} {
+    hwire metal2 [ch $k] [eb $name] $x
+    vwire metal2 $x [ch $k] $rows($net)
+}
 foreach name {m10 m9} net {s10 s9} {
-    set x [sx $name 0]
-    via1 $x [expr {$nmos_y - 1.5}]
-    vwire metal2 $x [expr {$nmos_y - 1.5}] $c3($net)
-    hwire metal2 $c3($net) $column($net) $x
-    via2 $column($net) $c3($net)
-    vwire metal3 $column($net) $track($net) $c3($net)
+    set x [drop $name 0 $rows($net) -1.5]
+    hwire metal2 $rows($net) [expr {$net eq "s9" ? 61.7 : 62.4}] $x
 }
-vwire metal2 $n8_x [expr {$nmos_y - 1.5}] $c3(s10)
-set n8_y $c3(s10)
+
+hwire metal1 $servo_y -1.5 $servo_x
+for {set i 0} {$i < 3} {incr i} {
+    rect metal1 [expr {[gx mcs $i] - 0.5}] [expr {$servo_y - 0.115}] \
+        [expr {[gx mcs $i] + 0.5}] [expr {$servo_y + 0.115}]
+}
+via1 $servo_x $servo_y
+vwire metal2 $servo_x $servo_y $rows(servo)
+via1 $servo_x $rows(servo) h
 
 # ----------------------------------------------------------------------------
 # Input pair, AABB over BBAA
@@ -636,12 +691,12 @@ set n8_y $c3(s10)
 # Row 1 holds D A A B B D and row 0 holds D B B A A D, with A = M1, B = M2
 # and D a dummy, a common centroid in both axes. Like fingers share a
 # drain, so both rows end on a source strip, and the dummies' gates are
-# tied to it too (design note 15).
+# tied to it too.
 
 set pair_w   5
 set pair_l   4
 set pair_nf  6
-set pair_y   [expr {$c3(s9) - 0.56 - 8.0}]
+set pair_y   [expr {$rows(s9) - 0.56 - 8.0}]
 mos pair nfet_01v8_lvt $core_x $pair_y $pair_w $pair_l $pair_nf 2
 set column(out1) $out1_x
 set column(out2) $out2_x
@@ -710,277 +765,172 @@ foreach net {fb ref} {
 }
 # pair ring to the NMOS row's vss rail
 set pair_ring_l [ring_l pair]
+set m5_vss_y [expr {$pair_y - 1.0}]
 mcon $pair_ring_l $pair_y
-vwire metal1 $pair_ring_l $pair_y $nrail_y
-hwire metal1 $nrail_y $pair_ring_l [dv m13 x]
+vwire metal1 $pair_ring_l $m5_vss_y $nrail_y
 
 # ----------------------------------------------------------------------------
 # Tail M5, west of the pair
 # ----------------------------------------------------------------------------
 
-set tail_x [expr {$pair_ring_l - 0.085 - 0.3 - 1.98}]
-mos m5 nfet_01v8 $tail_x [expr {$pair_y - 3.0}] 4 2
-tie m5 [dv m5 nf]
+set tail_x [expr {$pair_ring_l - 0.085 - 0.4 - 1.8}]
+mos m5 nfet_01v8 $tail_x $ptrack(src,0) 4 2
+tie m5 1
 via1 [sx m5 0] [dv m5 y]
-hwire metal2 [dv m5 y] [sx m5 0] $column(src)
-via2 $column(src) [dv m5 y]
-vwire metal3 $column(src) $ptrack(src,0) [dv m5 y]
+hwire metal2 [dv m5 y] [sx m5 0] [sx pair 0]
+mcon [ring_r m5] $m5_vss_y
+hwire metal1 $m5_vss_y [ring_r m5] $pair_ring_l
 set tail_bar [bar m5 -1]
 via1 [gx m5 0] $tail_bar h
-mcon [ring_l m5] [dv m5 y]
-rect metal1 [ring_l m5] [dv m5 y] [expr {$pair_ring_l}] [expr {[dv m5 y] + 0.23}]
+vwire metal2 [gx m5 0] $tail_bar [expr {$tail_bar - 1.2}]
 
 # ----------------------------------------------------------------------------
-# Feed-forward devices, east of the load
+# West column
 # ----------------------------------------------------------------------------
-# From the west: metal3 risers (pbias ssx ssn ssr cz), column A (the pbias
-# PMOS, the matched sinks MSX over MSN, MSR and MCZ), metal3 buses (inj cg
-# xf nsk vss), column B (MLV in its own nwell on xf, MRG, MCG, MOFF1,
-# MOFF2, MEN2). Terminals reach a bus or riser on metal2.
+# From the top: MLV in its own nwell on xf, MSRB MLVB MRGB in an nwell on
+# vdd, then MRG, MCG, MOFF1, MOFF2, MEN2 and MCZ. Terminals reach metal3
+# spines over the column on metal2; the spines keep 1.4 um from the Cx
+# array, as the rules ask of unrelated metal3.
 
-set east_x [expr {$right_res + 0.5}]
-foreach net {pbias ssx ssn ssr cz} j {0 1 2 3 4} {
-    set rx($net) [expr {$east_x + 0.3 + 0.8 * $j}]
-}
-set xa [expr {$east_x + 9.0}]
-foreach net {inj cg xf nsk vss} j {0 1 2 3 4} {
-    set rx($net) [expr {$east_x + 14.6 + 0.8 * $j}]
-}
-set xb [expr {$east_x + 21.6}]
-foreach net {n8 pg servo} j {0 1 2} {
-    set rx($net) [expr {$east_x - 0.2 - 0.8 * $j}]
-}
+set wx -6.0
+mos mlv  pfet_01v8_lvt $wx 32.5   8    0.5 8
+mos msrb pfet_01v8_lvt $wx 23.9   2    6
+mos mlvb pfet_01v8_lvt $wx 19.67  2    4
+mos mrgb pfet_01v8_lvt $wx 15.44  2    4
+mos mrg  nfet_01v8     $wx 8.88   6    8
+mos mcg  nfet_01v8_lvt $wx 2.74   2    0.5
+mos moff1 nfet_01v8    $wx -0.61  0.42 0.5
+mos moff2 nfet_01v8    $wx -3.17  0.42 0.5
+mos men2 nfet_01v8     $wx -6.02  1    0.5
+mos mcz  nfet_01v8     $wx -14.66 12   7
+rect nwell [expr {[ring_l msrb] - 0.27}] [expr {[ring_b mrgb] - 0.27}] \
+    [expr {[ring_r msrb] + 0.27}] [expr {[ring_t msrb] + 0.27}]
 
-# terminal (x, y) on metal1 to the riser or bus of net on metal2
-proc tobus {net x y {along v}} {
+foreach net {servo pg nsk pbias cg xf en_b inj} x {-1.5 -1.5 -2.2 -2.9 -3.6 -4.3 -5.0 -10.2} {
+    set spine($net) $x
+    set reach($net) {}
+}
+set spine(cz) -4.3
+set reach(cz) {}
+
+# terminal (x, y) on metal1 to the spine of net on metal2
+proc tospine {net x y {along v}} {
     via1 $x $y $along
-    hwire metal2 $y $x $::rx($net)
-    via2 $::rx($net) $y
-    lappend ::bus_y($net) $y
+    hwire metal2 $y $x $::spine($net)
+    via2 $::spine($net) $y
+    lappend ::reach($net) $y
+}
+# a track at y arriving on metal2 from the east
+proc onspine {net y} {
+    via2 $::spine($net) $y
+    lappend ::reach($net) $y
 }
 
-# column A
-mos msrb pfet_01v8_lvt $xa 31.0 2 6
-mos mrgb pfet_01v8_lvt $xa 26.8 2 4
-mos mlvb pfet_01v8_lvt $xa 22.6 2 8
-mos msx  nfet_01v8     $xa 14.0 4 8
-mos msn  nfet_01v8     $xa  7.6 4 8
-mos msr  nfet_01v8     $xa -3.0 4 8 1 2
-mos mcz  nfet_01v8     $xa -17.6 12 7
-rect nwell [expr {[ring_l mlvb] - 0.27}] [expr {[ring_b mlvb] - 0.27}] \
-    [expr {[ring_r mlvb] + 0.27}] [expr {[ring_t msrb] + 0.27}]
-foreach name {msrb mrgb mlvb} net {nsk cg xf} {
+# MLV: sources and ring on xf, drains on vss, gates on inj
+tie mlv 0
+tie mlv 8
+set xf_y  [expr {[dv mlv y] + 2.0}]
+set vssw_y [expr {[dv mlv y] - 2.0}]
+for {set k 0} {$k <= 8} {incr k} {
+    via1 [sx mlv $k] [expr {$k % 2 ? $vssw_y : $xf_y}]
+}
+hwire metal2 $xf_y [sx mlv 0] [sx mlv 8]
+via2 $spine(xf) $xf_y
+lappend reach(xf) $xf_y
+hwire metal2 $vssw_y [sx mlv 1] [expr {$left_x - $ring_gap}]
+via1 [expr {$left_x - $ring_gap}] $vssw_y
+mcon [expr {$left_x - $ring_gap}] $vssw_y
+set gy [bar mlv -1]
+hwire metal1 $gy [gx mlv 0] [gx mlv 7]
+hwire metal1 $gy $spine(inj) [gx mlv 0]
+stack $spine(inj) $gy
+lappend reach(inj) $gy
+
+# MSRB MLVB MRGB: sources on vdd, gates on pbias
+foreach name {msrb mlvb mrgb} net {nsk xf cg} {
     tie $name 0
-    tobus $net [sx $name 1] [expr {[dv $name y] - 0.5}]
-    set gy [bar $name 1]
-    via1 [gx $name 0] $gy h
-    hwire metal2 $gy $rx(pbias) [gx $name 0]
-    via2 $rx(pbias) $gy
-    lappend bus_y(pbias) $gy
-    mcon [ring_l $name] [dv $name y]
+    tospine $net [sx $name 1] [dv $name y]
+    tospine pbias [gx $name 0] [bar $name 1] h
 }
-# vdd: the rings' west sides joined, up to the vdd rail
-set x [ring_l mlvb]
-vwire metal1 $x [dv mlvb y] [ring_t msrb]
-foreach name {msrb mrgb} {
-    hwire metal1 [dv $name y] $x [ring_l $name]
+# vdd: the rings' left sides joined, and east to a tab of the Cx plate
+set x [ring_l msrb]
+foreach name {msrb mlvb mrgb} {
+    hwire locali [dv $name y] $x [ring_l $name]
+    mcon $x [dv $name y]
 }
-via1 $x [ring_t msrb] h
-via2 $x [ring_t msrb]
-vwire metal3 $x [ring_t msrb] $vdd_top
+vwire metal1 $x [dv mrgb y] [dv msrb y]
+set vdd_y [expr {([ring_b msrb] + [ring_t mlvb]) / 2.0}]
+via1 $x $vdd_y h
+hwire metal2 $vdd_y $x -0.9
+via2 -0.9 $vdd_y
+rect metal3 -1.1 [expr {$vdd_y - 0.2}] [expr {$plate_l + 0.1}] [expr {$vdd_y + 0.2}]
 
-foreach name {msx msn} net {inj n8} src {ssx ssn} {
-    tobus $net [sx $name 1] [expr {[dv $name y] + 1.5}]
-    via1 [sx $name 0] [expr {[dv $name y] - 1.0}]
-    hwire metal2 [expr {[dv $name y] - 1.0}] $rx($src) [sx $name 0]
-    via2 $rx($src) [expr {[dv $name y] - 1.0}]
-    lappend bus_y($src) [expr {[dv $name y] - 1.0}]
-    set gy [bar $name 1]
-    tobus nsk [gx $name 0] $gy h
+# MRG: drain cg, gate xf, source on vss
+tie mrg 0
+tospine cg [sx mrg 1] [dv mrg y]
+tospine xf [gx mrg 0] [bar mrg 1] h
+# MCG: drain pg, gate cg, source inj
+tospine pg [sx mcg 1] [dv mcg y]
+tospine inj [sx mcg 0] [expr {[dv mcg y] - 0.4}]
+tospine cg [gx mcg 0] [bar mcg 1] h
+# MOFF1 MOFF2 MEN2: gates on en_b, sources on vss
+foreach name {moff1 moff2 men2} net {cg inj servo} {
+    tie $name 0
+    tospine $net [sx $name 1] [dv $name y]
+    tospine en_b [gx $name 0] [bar $name 1] h
 }
-foreach r {0 1} {
-    via1 [sx msr 0] [expr {[ry msr $r] - 1.0}]
-    hwire metal2 [expr {[ry msr $r] - 1.0}] $rx(ssr) [sx msr 0]
-    via2 $rx(ssr) [expr {[ry msr $r] - 1.0}]
-    lappend bus_y(ssr) [expr {[ry msr $r] - 1.0}]
-    tobus nsk [sx msr 1] [expr {[ry msr $r] + 1.0}]
-    tobus nsk [gx msr 0] [bar msr 1 $r] h
-}
+# MCZ: both strips on vss, gate cz
 tie mcz 0
 tie mcz 1
-set gy [bar mcz 1]
-via1 [gx mcz 0] $gy h
-hwire metal2 $gy $rx(cz) [gx mcz 0]
-via2 $rx(cz) $gy
-lappend bus_y(cz) $gy
-foreach name {msx msn msr mcz} {
-    mcon [ring_r $name] [dv $name y]
-    via1 [ring_r $name] [dv $name y]
-    hwire metal2 [dv $name y] [ring_r $name] $rx(vss)
-    via2 $rx(vss) [dv $name y]
-    lappend bus_y(vss) [dv $name y]
-}
+tospine cz [gx mcz 0] [bar mcz 1] h
 
-# column B
-mos mlv  pfet_01v8_lvt $xb 28.0 8 0.5 4
-mos mrg  nfet_01v8     $xb 19.0 4 4
-mos mcg  nfet_01v8_lvt $xb 12.5 2 0.5
-mos moff1 nfet_01v8    $xb  8.6 0.42 0.5
-mos moff2 nfet_01v8    $xb  5.8 0.42 0.5
-mos men2 nfet_01v8     $xb  2.4 1 0.5
-tie mlv 0
-tie mlv 4
-tobus xf [sx mlv 2] [expr {[dv mlv y] - 2.0}]
-foreach k {1 3} {
-    via1 [sx mlv $k] [expr {[dv mlv y] + 2.0}]
-}
-hwire metal2 [expr {[dv mlv y] + 2.0}] [sx mlv 1] [sx mlv 3]
-tobus vss [sx mlv 1] [expr {[dv mlv y] + 2.0}]
-set gy [bar mlv 1]
-for {set i 0} {$i < 4} {incr i} {
-    via1 [gx mlv $i] $gy h
-}
-hwire metal2 $gy [gx mlv 0] [gx mlv 3]
-tobus inj [gx mlv 0] $gy h
-
-tie mrg 0
-tobus cg [sx mrg 1] [expr {[dv mrg y] + 1.0}]
-tobus xf [gx mrg 0] [bar mrg 1] h
-tobus inj [sx mcg 0] [dv mcg y]
-tobus cg [gx mcg 0] [bar mcg -1] h
-foreach name {moff1 moff2 men2} {
-    tie $name 0
+# vss: every ring west of the NMOS devices, down to the MCS ring
+set vssw_x -11.2
+foreach name {mrg mcg moff1 moff2 men2 mcz} {
     mcon [ring_l $name] [dv $name y]
+    hwire metal1 [dv $name y] $vssw_x [ring_l $name]
 }
-tobus cg  [sx moff1 1] [dv moff1 y]
-tobus inj [sx moff2 1] [dv moff2 y]
-foreach name {mcg mrg} {
-    mcon [ring_r $name] [dv $name y]
-}
-# en_b on the gates of MOFF1, MOFF2 and MEN2, east of them
-set enb_x [expr {$xb + 1.8}]
-foreach name {moff1 moff2 men2} {
-    set gy [bar $name 1]
-    via1 [gx $name 0] $gy h
-    hwire metal2 $gy [gx $name 0] $enb_x
-}
-vwire metal2 $enb_x [bar men2 1] [bar moff1 1]
-# the NMOS rings of column B to the vss bus
-set x [ring_r mcg]
-vwire metal1 $x [dv men2 y] [dv mrg y]
-foreach name {moff1 moff2 men2} {
-    hwire metal1 [dv $name y] [ring_r $name] $x
-}
-tobus vss [ring_l men2] [dv men2 y]
+set y [expr {[ring_b mcz] - 0.5}]
+vwire metal1 $vssw_x [dv mrg y] $y
+hwire metal1 $y $vssw_x [ring_l mcs]
+mcon [ring_l mcs] $y
 
-# pg, servo and n8 from the core on risers west of column A; pg and servo
-# cross column A on metal4
-proc up4 {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
+# tracks from the east
+hwire metal2 [ch 0] $spine(cg) [eb rzg]
+onspine cg [ch 0]
+hwire metal2 [ch 1] $spine(cz) [ea rzg]
+onspine cz [ch 1]
+hwire metal2 [ch 2] $spine(pbias) $track_x(pbias)
+onspine pbias [ch 2]
+hwire metal2 [ch 3] $spine(pg) $track_x(pg)
+onspine pg [ch 3]
+hwire metal2 [ch 4] $spine(nsk) 5.6
+onspine nsk [ch 4]
+hwire metal2 $inj_y $spine(inj) [sx msx 1]
+onspine inj $inj_y
+stack $spine(servo) $servo_y
+lappend reach(servo) $servo_y
+
+# inj up to the metal4 join of the top plates
+via3 $spine(inj) $inj4_y
+lappend reach(inj) $inj4_y
+hwire metal4 $inj4_y $spine(inj) [expr {$mim_x + 15.9}]
+
+foreach net [array names spine] {
+    set ys $reach($net)
+    vwire metal3 $spine($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-set py [expr {[dv mcg y] + 0.6}]
-up4 [sx mcg 1] $py
-via3 $rx(pg) $py
-hwire metal4 $py $rx(pg) [sx mcg 1]
-hwire metal1 $c2(pg) [sx m6 1] $rx(pg)
-stack $rx(pg) $c2(pg)
-vwire metal3 $rx(pg) $c2(pg) $py
 
-set sy [expr {[dv men2 y] + 0.2}]
-up4 [sx men2 1] $sy
-via3 $rx(servo) $sy
-hwire metal4 $sy $rx(servo) [sx men2 1]
-stack $rx(servo) $c2(servo)
-vwire metal3 $rx(servo) $c2(servo) $sy
-
-set ny [expr {[dv msn y] + 1.5}]
-stack $rx(n8) $n8_y
-hwire metal2 $n8_y $n8_x $rx(n8)
-vwire metal3 $rx(n8) $n8_y $ny
-
-# pbias from the track above the PMOS row to its riser
-hwire metal4 $pb4_y [gx m15 0] $rx(pbias)
-via3 $rx(pbias) $pb4_y
-hwire metal2 $c1(pbias) [gx m16 0] $rx(pbias)
-via2 $rx(pbias) $c1(pbias)
-lappend bus_y(pbias) $c1(pbias)
 
 # ----------------------------------------------------------------------------
-# Top edge: inj and the column nets east on metal4, vdd on metal3
+# vdd to the Cx plate
 # ----------------------------------------------------------------------------
-# The MIM array's origin lies 0.6 um up and right of its box centre. Its
-# top plates' metal4 stubs join above the array and run east as inj.
+# A metal3 tab of the plate reaches past the array to the RS11 group's
+# vdd track.
 
-set mim_ox [expr {$column_x0 - 0.17 - 0.3 - 31.66}]
-set mim_oy 3.0
-place cx cap_mim_m3_1 [expr {$mim_ox - 0.6}] [expr {$mim_oy - 0.6}] {w 29.2 l 29.2 nx 2 ny 2}
-rect metal3 [expr {$mim_ox - 31.66}] [expr {$mim_oy - 30.2}] [expr {$mim_ox + 31.66}] [expr {$mim_oy + 30.2}]
-set inj_y [expr {$mim_oy + 31.45}]
-foreach dx {-17.12 15.14} {
-    rect metal4 [expr {$mim_ox + $dx}] [expr {$mim_oy + 30.5}] [expr {$mim_ox + $dx + 0.52}] [expr {$inj_y + 0.3}]
-}
-hwire metal4 $inj_y [expr {$mim_ox - 17.12 + 0.3}] $rx(inj)
-via3 $rx(inj) $inj_y
-lappend bus_y(inj) $inj_y
-# vdd: the east bottom-plate strip to the RS11 vdd riser on metal4
-set x [ea rs11]
-rect metal4 [expr {$mim_ox + 31.14}] [expr {$mim_oy - 0.3}] $x [expr {$mim_oy + 0.3}]
-via3 $x $mim_oy
-
-foreach net {ssr cz cg ssx ssn} j {0 1 2 3 4} {
-    set y [expr {$inj_y + 0.9 * ($j + 1)}]
-    vwire metal3 $column($net) $track($net) $y
-    via3 $column($net) $y
-    hwire metal4 $y $column($net) $rx($net)
-    via3 $rx($net) $y
-    lappend bus_y($net) $y
-}
-set top_y [expr {$inj_y + 0.9 * 5}]
-
-# risers and buses of the east side
-foreach net [array names bus_y] {
-    set ys $bus_y($net)
-    vwire metal3 $rx($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-}
-
-# vdd rail, the PMOS row's rail up to it
-set east_end [expr {[ring_r mlv] + 0.6}]
-hwire metal3 $vdd_top [expr {$column_x0 + 5.6}] $east_end
-set x [expr {[ring_l m15] + 0.4}]
-stack $x $prail_y h
-vwire metal3 $x $prail_y $vdd_top
-
-# ----------------------------------------------------------------------------
-# vss
-# ----------------------------------------------------------------------------
-# The left resistor rings meet the MCS ring on metal1 at the west edge; the
-# MCS ring, the RS6 and load rings and the pair ring meet the NMOS row's
-# rail; the rail reaches the east vss bus under MSR.
-
-mcon -0.2 $ringb_y
-mcon -0.2 [ring_t mcs]
-vwire metal1 -0.2 $ringb_y [ring_t mcs]
-hwire metal1 $nrail_y [ring_r mcs] $vss_x
-mcon [ring_r mcs] $nrail_y
-via1 $vss_x $nrail_y
-via1 $vss_x $ringb_y
-mcon $vss_x $ringb_y
-vwire metal2 $vss_x $nrail_y $ringb_y
-set x [expr {[ring_r m14] + 0.6}]
-set y [expr {[dv msr y] - 6.0}]
-vwire metal1 $x $nrail_y $y
-hwire metal1 $y $x $rx(vss)
-stack $rx(vss) $y
-lappend bus_y(vss) $y
-vwire metal3 $rx(vss) $y [tcl::mathfunc::max {*}$bus_y(vss)]
-
-# servo from the MCS gates to the servo track and the riser
-set sx_join [expr {$column_x0 + 5.1}]
-hwire metal1 [bar mcs 1 1] [gx mcs 2] $sx_join
-vwire metal1 $sx_join [bar mcs 1 1] $c2(servo)
-hwire metal1 $c2(servo) $sx_join $rx(servo)
+set tab_x [expr {$plate_r + 1.5}]
+rect metal3 [expr {$plate_r - 0.1}] [expr {[ch 0] - 0.2}] [expr {$tab_x + 0.2}] [expr {[ch 0] + 0.2}]
+via2 $tab_x [ch 0]
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -988,24 +938,24 @@ hwire metal1 $c2(servo) $sx_join $rx(servo)
 # Labels sit on bare metal, clear of any cut. nbias has no device here and
 # keeps a labelled stub, so that the cell has the schematic's pins.
 
-set nb_y -8.0
-rect metal2 [expr {$xb - 1.0}] [expr {$nb_y - 0.13}] [expr {$xb + 1.0}] [expr {$nb_y + 0.13}]
-vwire metal2 [gx m5 0] $tail_bar [expr {$tail_bar - 1.2}]
+set nb_x [expr {[ring_r m16] - 1.0}]
+set nb_y [expr {$pair_y - 8.0}]
+rect metal2 [expr {$nb_x - 1.0}] [expr {$nb_y - 0.13}] [expr {$nb_x + 1.0}] [expr {$nb_y + 0.13}]
 
 foreach area $cuts {
     rect {*}$area
 }
 
-pin vdd   metal3 [expr {$east_end - 1.0}] $vdd_top 1
-pin vss   metal1 [expr {$vss_x + 2.0}] $nrail_y 2
-pin en    metal3 $core_x [expr {$en_y - 0.3}] 3
-pin en_b  metal2 $enb_x [expr {([bar men2 1] + [bar moff2 1]) / 2.0}] 4
+pin vdd   metal3 [expr {$tab_x - 0.8}] [ch 0] 1
+pin vss   metal1 [expr {[ring_r m14] - 1.0}] $nrail_y 2
+pin en    metal3 $core_x [expr {$en_top - 0.3}] 3
+pin en_b  metal3 $spine(en_b) [expr {[bar moff2 1] - 1.2}] 4
 pin ref   metal2 [expr {$column(ref) + 0.8}] $gtrack(ref,1) 5
 pin fb    metal2 [expr {$column(fb) - 0.8}] $gtrack(fb,1) 6
-pin pbias metal3 $rx(pbias) [expr {$c1(pbias) + 2.0}] 7
-pin nbias metal2 $xb $nb_y 8
-pin pg    metal3 $rx(pg) [expr {$c2(pg) + 3.0}] 9
-pin servo metal3 $rx(servo) [expr {$c2(servo) + 3.0}] 10
+pin pbias metal3 $spine(pbias) 10.0 7
+pin nbias metal2 $nb_x $nb_y 8
+pin pg    metal3 $spine(pg) 0.0 9
+pin servo metal3 $spine(servo) -9.0 10
 pin tail  metal2 [gx m5 0] [expr {$tail_bar - 1.0}] 11
 
 cellname delete (UNNAMED)
