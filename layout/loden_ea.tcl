@@ -272,7 +272,6 @@ proc group {gname kind x items} {
         set x [expr {$x + $n * $p}]
     }
     set x1 [expr {$x - $p + $w}]
-    set ::grp($gname) [list $x0 $x1 $top]
     tapring [expr {$x0 - $::ring_gap}] [expr {$::res_y - $::ring_gap}] \
         [expr {$x1 + $::ring_gap}] [expr {$top + $::ring_gap}]
     return $x1
@@ -331,10 +330,9 @@ set x [group g4 0p35 [expr {$x + 2 * $ring_gap}] {
 # seven fingers ends at the bottom on one side and at the top on the
 # other, so the units join at the far end and the near ends carry only
 # out1, out2 and vdd.
-set x [group rl 0p69 [expr {$x + 2 * $ring_gap}] {
+group rl 0p69 [expr {$x + 2 * $ring_gap}] {
     - 1 33.94 0   rla1 7 28.58 1   rlb1 7 28.58 0   rlb2 7 28.58 1   rla2 7 28.58 0   - 1 33.94 0
-}]
-set right_edge [expr {$x + $ring_gap + 0.085}]
+}
 
 foreach name $dummy_list {
     lassign $unit($name) ux n f flip kind
@@ -529,8 +527,8 @@ foreach {name device dx w l} $pmos_list {
 rect nwell [expr {[ring_l m15] - 0.27}] [expr {[ring_b m15] - 0.27}] \
     [expr {[ring_r m16] + 0.27}] [expr {[ring_t m15] + 0.27}]
 
-# vdd rail on the rings' tops, fed from the load's vdd ends and the
-# RS11 group's vdd track
+# vdd rail on the rings' tops, fed from the top track, which also takes
+# the load's vdd ends
 hwire metal1 $pmos_top [ring_l m15] [ring_r m16]
 foreach {name device dx w l} $pmos_list {
     mcon [dv $name x] $pmos_top h
@@ -540,13 +538,15 @@ foreach name {m15 m16} {
 }
 tie men1 1
 foreach x $load_vdd {
-    mcon $x $head_y
-    vwire metal1 $x $head_y $pmos_top
+    end_track $x [ch 0]
 }
 set vdd_drop [expr {[ring_l m15] + 0.6}]
-hwire metal2 [ch 0] [ea rs11] $vdd_drop
-via1 $vdd_drop [ch 0]
-vwire metal1 $vdd_drop [ch 0] $pmos_top
+set x [expr {[ring_r m16] - 0.6}]
+hwire metal2 [ch 0] [ea rs11] $x
+foreach x [list $vdd_drop $x] {
+    via1 $x [ch 0]
+    vwire metal1 $x [ch 0] $pmos_top
+}
 
 # out1 and out2 on metal3 from the load's ends down to the pair
 foreach net {out1 out2} gates {{m11 m6} {m8 m12}} {
