@@ -134,7 +134,7 @@ proc tapring {x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 
 # A generated device with its bounding box centred on (x, y), or with its
-# lower left corner there when corner is set; flip mirrors it in x. Each
+# lower left corner there when corner is set. flip mirrors it in x. Each
 # device is generated far away first, because the generator drops a cell
 # drawn on an exact copy of itself.
 set placed 0
@@ -424,7 +424,7 @@ end_join [fx rlb1 6] [fx rlb2 0] $far_y
 # Matched sinks MSR, MSN and MSX
 # ----------------------------------------------------------------------------
 # One row under the channel, all W 4 L 8 fingers in the same orientation,
-# sources on the left. The gates join along the top bars as nsk.
+# with MSN and MSX side by side. The gates join along the top bars as nsk.
 
 set ff_top  -5.2        ;# ring centre line at the top of the row
 set ff_y    [expr {$ff_top - 2.785}]
@@ -434,10 +434,11 @@ mos msx nfet_01v8 48.59 $ff_y 4 8
 set nsk_y [bar msx 1]
 
 # nsk: the gates, the drain of MSR and the track west
-hwire metal1 $nsk_y 5.6 [gx msx 0]
+set nsk_x 5.6
+hwire metal1 $nsk_y $nsk_x [gx msx 0]
 rect metal1 [expr {[sx msr 1] - 0.115}] [expr {$ff_y + 1.9}] [expr {[sx msr 1] + 0.115}] $nsk_y
-via1 5.6 $nsk_y
-vwire metal2 5.6 $nsk_y [ch 4]
+via1 $nsk_x $nsk_y
+vwire metal2 $nsk_x $nsk_y [ch 4]
 
 # sources to ssr, ssn and ssx on the lowest track
 drop msr 0 [ch 5] 0.8
@@ -459,7 +460,7 @@ drop msx 1 $inj_y -0.8
 # Servo capacitor MCS
 # ----------------------------------------------------------------------------
 # W 20 L 20, three gates in one row. Every strip is vss through a metal1
-# strap to the ring; the gates join on their top bars as servo.
+# strap to the ring, and the gates join on their top bars as servo.
 
 set mcs_x [expr {($left_x + $band_r) / 2.0 - 0.1}]
 mos mcs nfet_01v8_lvt $mcs_x [expr {-12.6 - 10.785}] 20 20 3
@@ -485,10 +486,10 @@ vwire metal1 $x $ff_y [ring_t mcs]
 # ----------------------------------------------------------------------------
 # Cx array
 # ----------------------------------------------------------------------------
-# Four units of 30.2 um in two columns (the generator stops at 30 um unless
-# its limits are raised). The bottom plates are filled into one metal3
-# plate on vdd; the top plates' stubs rise over the resistor row and join
-# on metal4 as inj.
+# Four units of 30.2 um in two columns. The generator clips a unit to
+# 30 um unless wmax and lmax are raised with it. The bottom plates are
+# filled into one metal3 plate on vdd, and the top plates' stubs rise over
+# the resistor row and join on metal4 as inj.
 
 set mim_x 32.86
 set mim_y -2.4
@@ -507,8 +508,8 @@ foreach dx {-17.36 15.9} {
 # ----------------------------------------------------------------------------
 # M15 M11 | M6 MEN1 M8 | M12 M16, with the out1 and out2 columns between
 # M11 and M6 and between M8 and M12, a micron clear of each ring. Matched
-# devices see the same neighbours. Sources on the left; the gates take
-# out1 and out2 at the top and pbias at the bottom.
+# devices see the same neighbours. Sources are on the left, and the gates
+# take out1 and out2 at the top and pbias at the bottom.
 
 set pmos_top  -4.15
 set pmos_y    [expr {$pmos_top - 1.83}]
@@ -572,9 +573,16 @@ vwire metal3 $core_x [bar men1 1] $en_top
 # ----------------------------------------------------------------------------
 # NMOS row, M10 and M9 under M6 and M8
 # ----------------------------------------------------------------------------
-# Between the rows run pbias, pg, servo and ns on metal1; the drains come
+# Between the rows run pbias, pg, servo and ns on metal1, and the drains come
 # down on metal2. The gates of M10 and M9 join on metal1 along their top
 # bars, which continues west as n8 to MSN.
+
+# verticals east of the sinks and beside MCS
+set link_x(pg)    54.5
+set link_x(pbias) 55.2
+set link_x(s9)    61.7
+set link_x(s10)   62.4
+set link_x(servo) 65.4
 
 set rows(pbias) -8.5
 set rows(pg)    -9.06
@@ -609,7 +617,7 @@ foreach name {m10 m9} {
 foreach name {m15 m16} {
     vwire metal1 [gx $name 0] [bar $name -1] $rows(pbias)
 }
-hwire metal1 $rows(pbias) 55.2 [gx m16 0]
+hwire metal1 $rows(pbias) $link_x(pbias) [gx m16 0]
 
 # servo: M15, M16 and M14 drains
 foreach name {m15 m16} {
@@ -618,8 +626,7 @@ foreach name {m15 m16} {
 }
 drop m14 1 $rows(servo) 0.5
 via1 [sx m14 1] $rows(servo) h
-set servo_x 65.4
-hwire metal1 $rows(servo) $servo_x [sx m16 1]
+hwire metal1 $rows(servo) $link_x(servo) [sx m16 1]
 
 # pg: M6 and MEN1 drains, M10 drain
 drop m6 1 $rows(pg) -0.5
@@ -628,7 +635,7 @@ via1 [sx m6 1] [expr {$nmos_y + 1.5}]
 via1 [sx m6 1] $rows(pg) h
 drop men1 0 $rows(pg) -0.5
 via1 [sx men1 0] $rows(pg) h
-hwire metal1 $rows(pg) 54.5 [sx men1 0]
+hwire metal1 $rows(pg) $link_x(pg) [sx men1 0]
 
 # ns: M11 and M12 drains, M13 drain and the gates of M13 and M14
 foreach name {m11 m12} {
@@ -654,36 +661,33 @@ via1 $n8_x $n8_y h
 # ----------------------------------------------------------------------------
 # Core strip: links between the channel, the rows and MCS
 # ----------------------------------------------------------------------------
-# pbias and pg drop from their tracks east of the sinks; s9 and s10 run
-# down past MCS to their tracks under the NMOS row; servo joins the MCS
+# pbias and pg drop from their tracks east of the sinks, s9 and s10 run
+# down past MCS to their tracks under the NMOS row, and servo joins the MCS
 # gate line.
 
-foreach net {pbias pg} k {2 3} x {55.2 54.5} {
+foreach net {pbias pg} k {2 3} {
+    set x $link_x($net)
     via1 $x [ch $k]
     vwire metal2 $x [ch $k] $rows($net)
     via1 $x $rows($net) h
-    set track_x($net) $x
 }
 
 set rows(s10) [expr {$nmos_y - 3.3}]
 set rows(s9)  [expr {$nmos_y - 3.86}]
-foreach net {s9 s10} k {5 4} x {61.7 62.4} name {rs9b rs10b} {
-    hwire metal2 [ch $k] [eb $name] $x
-    vwire metal2 $x [ch $k] $rows($net)
+foreach net {s9 s10} k {5 4} name {rs9b rs10b} {
+    hwire metal2 [ch $k] [eb $name] $link_x($net)
+    vwire metal2 $link_x($net) [ch $k] $rows($net)
 }
 foreach name {m10 m9} net {s10 s9} {
     set x [drop $name 0 $rows($net) -1.5]
-    hwire metal2 $rows($net) [expr {$net eq "s9" ? 61.7 : 62.4}] $x
+    hwire metal2 $rows($net) $link_x($net) $x
 }
 
-hwire metal1 $servo_y -1.5 $servo_x
-for {set i 0} {$i < 3} {incr i} {
-    rect metal1 [expr {[gx mcs $i] - 0.5}] [expr {$servo_y - 0.115}] \
-        [expr {[gx mcs $i] + 0.5}] [expr {$servo_y + 0.115}]
-}
-via1 $servo_x $servo_y
-vwire metal2 $servo_x $servo_y $rows(servo)
-via1 $servo_x $rows(servo) h
+# the MCS gate line, from the servo spine of the west column
+hwire metal1 $servo_y -1.5 $link_x(servo)
+via1 $link_x(servo) $servo_y
+vwire metal2 $link_x(servo) $servo_y $rows(servo)
+via1 $link_x(servo) $rows(servo) h
 
 # ----------------------------------------------------------------------------
 # Input pair, AABB over BBAA
@@ -789,8 +793,9 @@ vwire metal2 [gx m5 0] $tail_bar [expr {$tail_bar - 1.2}]
 # ----------------------------------------------------------------------------
 # From the top: MLV in its own nwell on xf, MSRB MLVB MRGB in an nwell on
 # vdd, then MRG, MCG, MOFF1, MOFF2, MEN2 and MCZ. Terminals reach metal3
-# spines over the column on metal2; the spines keep 1.4 um from the Cx
-# array, as the rules ask of unrelated metal3.
+# spines over the column on metal2. The spines stay more than 1.34 um from
+# the Cx array's capacitor edge, the spacing that capm.11 asks of unrelated
+# metal3.
 
 set wx -6.0
 mos mlv  pfet_01v8_lvt $wx 32.5   8    0.5 8
@@ -900,11 +905,11 @@ hwire metal2 [ch 0] $spine(cg) [eb rzg]
 onspine cg [ch 0]
 hwire metal2 [ch 1] $spine(cz) [ea rzg]
 onspine cz [ch 1]
-hwire metal2 [ch 2] $spine(pbias) $track_x(pbias)
+hwire metal2 [ch 2] $spine(pbias) $link_x(pbias)
 onspine pbias [ch 2]
-hwire metal2 [ch 3] $spine(pg) $track_x(pg)
+hwire metal2 [ch 3] $spine(pg) $link_x(pg)
 onspine pg [ch 3]
-hwire metal2 [ch 4] $spine(nsk) 5.6
+hwire metal2 [ch 4] $spine(nsk) $nsk_x
 onspine nsk [ch 4]
 hwire metal2 $inj_y $spine(inj) [sx msx 1]
 onspine inj $inj_y
