@@ -791,14 +791,16 @@ vwire metal2 [gx m5 0] $tail_bar [expr {$tail_bar - 1.2}]
 # ----------------------------------------------------------------------------
 # West column
 # ----------------------------------------------------------------------------
-# From the top: MLV in its own nwell on xf, MSRB MLVB MRGB in an nwell on
-# vdd, then MRG, MCG, MOFF1, MOFF2, MEN2 and MCZ. Terminals reach metal3
+# From the top: MLV in its own nwell on xf with the clamp MK beside it,
+# MSRB MLVB MRGB in an nwell on vdd, then MRG, MCG, MOFF1, MOFF2, MEN2 and
+# MCZ. Terminals reach metal3
 # spines over the column on metal2. The spines stay more than 1.34 um from
 # the Cx array's capacitor edge, the spacing that capm.11 asks of unrelated
 # metal3.
 
 set wx -6.0
 mos mlv  pfet_01v8_lvt $wx 32.5   8    0.5 8
+mos mk   pfet_01v8_lvt -11.25 31.0 2    0.5
 mos msrb pfet_01v8_lvt $wx 23.9   2    6
 mos mlvb pfet_01v8_lvt $wx 19.67  2    4
 mos mrgb pfet_01v8_lvt $wx 15.44  2    4
@@ -850,6 +852,14 @@ hwire metal1 $gy [gx mlv 0] [gx mlv 7]
 hwire metal1 $gy $spine(inj) [gx mlv 0]
 stack $spine(inj) $gy
 lappend reach(inj) $gy
+
+# MK: its well is joined to that of MLV, so its ring is on xf without a
+# wire. Source on inj, drain on the vss track of MLV, gate on cg.
+rect nwell -10.1 28.905 -9.9 33.095
+via1 [sx mk 1] $vssw_y
+hwire metal2 $vssw_y [sx mk 1] [sx mlv 1]
+tospine inj [sx mk 0] [expr {[dv mk y] + 0.6}]
+tospine cg [gx mk 0] [bar mk 1] h
 
 # MSRB MLVB MRGB: sources on vdd, gates on pbias
 foreach name {msrb mlvb mrgb} net {nsk xf cg} {
