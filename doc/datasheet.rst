@@ -9,7 +9,7 @@ Loden is a capacitor-less low-dropout regulator for the SKY130 process. It
 supplies 1.4 V from a 1.7 to 1.95 V input into 100 pF of on-chip load
 capacitance, at 50 uA to 5 mA, and feeds the column amplifiers and ramp
 generator of an image sensor. Its output noise from 10 Hz to 100 kHz is
-18.1 uVrms typical and 24.4 uVrms at worst over the five corners.
+18.2 uVrms typical and 24.9 uVrms at worst over the five corners.
 
 The error amplifier loads its NMOS input pair with res_high_po resistors
 instead of a current mirror, so the load adds under a twentieth of the
@@ -17,18 +17,22 @@ pair's own noise power. A pair of source-degenerated PMOS devices with a
 degenerated NMOS mirror drives the pass gate, and a common-mode servo sets
 the first-stage tail so that the second stage carries its bias current at
 every corner. Miller compensation from the output to the pass gate sets
-the dominant pole, with a series resistor for the zero. A 4-bit
-two's-complement code trims the output over -2.3% to +2.1% in steps of
-0.31%.
+the dominant pole, with a series resistor for the zero. A feed-forward
+branch drives the pass gate with a current proportional to the slope of
+the supply, so that the gate follows the supply by 1 + gds/gm of the pass
+device and supply ripple is cancelled where the loop gain alone would
+leave it. A 4-bit two's-complement code trims the output over -2.3% to
++2.1% in steps of 0.31%.
 
 Features:
 
-* Output noise 18.1 uVrms (10 Hz to 100 kHz, 1 mA, typical)
-* Dropout 117 mV typical, 130 mV maximum at 5 mA
-* Supply rejection 39.8 dB typical, 32.7 dB minimum at 10 kHz and 5 mA
-* Phase margin at least 57 degrees from 50 uA to 5 mA with 100 pF
-* Quiescent current 45.7 uA typical
-* Start-up within 14.2 us of enable at every corner
+* Output noise 18.2 uVrms (10 Hz to 100 kHz, 1 mA, typical)
+* Dropout 105 mV typical, 117 mV maximum at 5 mA
+* Supply rejection 53.1 dB typical, 51.7 dB minimum at 10 kHz and 5 mA
+* Supply rejection 34.4 dB minimum at 100 kHz and 5 mA
+* Phase margin at least 58 degrees from 50 uA to 5 mA with 100 pF
+* Quiescent current 48.4 uA typical
+* Start-up within 13.6 us of enable at every corner
 
 2. Block diagram
 ================
@@ -43,9 +47,10 @@ testbench can break each loop. loden joins both pairs.
   vref --+                                                vdd
          v                                                 |
    +-----------------+ out1,out2 +-----------+   pg   +--------+
-   | M1/M2 pair      |---------->| M6 / M8   |------->| pass   |--+-- vout
-   | RL1, RL2        |           | M9/M10    |        | pfet   |  |
-   +--^----------^---+           +-----^-----+        +--------+  |
+   | M1/M2 pair      |---------->| M6 / M8   |---+--->| pass   |--+-- vout
+   | RL1, RL2        |           | M9/M10    |   |    | pfet   |  |
+   +--^----------^---+           +-----^-----+   |    +--------+  |
+      |          |                     |  vdd--Cx--MCG (feed-forward)
       | fb       | tail <- servo       | pbias           ^ Cc+Rz  |
       |    +-----+---------------------+-----+           +--------+
       |    | loden_bias: beta multiplier,    |                    |
@@ -60,9 +65,10 @@ The blocks are listed in the table below.
 Cell           Function
 =============  ==================================================================
 loden_bias     Beta-multiplier reference, 1 uA units, start-up, enable
-loden_ea       Resistor-loaded pair, M6/M8 second stage, mirror, tail servo
+loden_ea       Resistor-loaded pair, M6/M8 second stage, mirror, tail servo,
+               supply feed-forward into pg
 loden_pass     pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers
-loden_comp     Cc of 5.25 pF (cap_mim_m3_1) in series with Rz of 2 kohm
+loden_comp     Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 2 kohm
 loden_div      47 kohm res_high_po divider with 16 taps and transmission gates
 loden_trim     Tap decoder and enable buffer on sky130_fd_sc_hd cells
 =============  ==================================================================
@@ -114,7 +120,7 @@ ss_cold (1.7 V, -40 C, resistors and capacitors high), ss_hot (1.7 V,
 85 C, high), ff_hot (1.95 V, 85 C, low) and fs_hot (1.7 V, 85 C, high).
 The typical value is the tt figure, the worst at tt where a testbench
 prints several. All figures come from ``signoff run signoff/loden.toml``
-on commit ba4f557, which ended SIGNOFF PASS. In the source column,
+on commit c0f25e3, which ended SIGNOFF PASS. In the source column,
 "extracted" means the whole regulator with the drawn amplifier and bias
 reference simulated from their extracted layouts with wiring capacitance,
 and the pass device, divider, compensation and trim gates from their
@@ -125,33 +131,34 @@ corner, and "layout" the drawn block alone.
 ========================================================  ==========  ======  ======  ======  ================  =========
 Parameter (condition)                                     Unit        Min     Typ     Max     Limit             Source
 ========================================================  ==========  ======  ======  ======  ================  =========
-Output at 1 mA, code 0                                    V                   1.4001          1.386 to 1.414    extracted
-Output at 50 uA, 1 mA and 5 mA, code 0                    V           1.3996  1.4001  1.4019  1.379 to 1.421    extracted
-Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3939          1.4069  1.372 to 1.428    extracted
-Output noise, 10 Hz to 100 kHz, 1 mA                      uVrms       14.6    18.1    24.4    45 (stretch 25)   extracted
-Dropout at 5 mA, output 1% low                            mV          108     117     130     250               extracted
-Phase margin, 50 uA to 5 mA                               deg         57.3    58.6    85.7    45 minimum        extracted
-Crossover frequency, 50 uA to 5 mA                        MHz         0.44    0.92    1.19                      extracted
-Gain margin, 50 uA to 5 mA                                dB          16.8    19.5    36.2                      extracted
-Supply rejection, 10 kHz, 5 mA                            dB          32.7    39.8    40.8    30 minimum        extracted
-Supply rejection, 100 kHz, 5 mA                           dB          13.0    19.9    20.9    28 (stretch)      extracted
-Undershoot, 0.5 to 5 mA in 1 us                           mV          41.0    49.2    91.5    250               extracted
-Overshoot, 5 to 0.5 mA in 1 us                            mV          56.7    66.5    127.3   250               extracted
-Settling to 1% after a load edge                          us          1.09    1.25    1.75    10                extracted
-Start-up to 1% after enable, 50 uA to 5 mA                us          4.95    9.29    14.2    20                extracted
-Start-up with mismatch, tt, 10 runs                       us          7.20            9.88    20                extracted
-Reference at 90% after enable                             us          0.44    0.51    0.75    20                extracted
+Output at 1 mA, code 0                                    V                   1.4002          1.386 to 1.414    extracted
+Output at 50 uA, 1 mA and 5 mA, code 0                    V           1.3996  1.4002  1.4021  1.379 to 1.421    extracted
+Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3921          1.4083  1.372 to 1.428    extracted
+Output noise, 10 Hz to 100 kHz, 1 mA                      uVrms       14.7    18.2    24.9    45 (stretch 25)   extracted
+Dropout at 5 mA, output 1% low                            mV          96.7    105     117     250               extracted
+Phase margin, 50 uA to 5 mA                               deg         58.8    59.9    85.8    45 minimum        extracted
+Crossover frequency, 50 uA to 5 mA                        MHz         0.41    0.95    1.11                      extracted
+Gain margin, 50 uA to 5 mA                                dB          19.6    20.3    37.9                      extracted
+Supply rejection, 10 kHz, 5 mA                            dB          51.7    53.1    55.6    30 minimum        extracted
+Supply rejection, 100 kHz, 5 mA                           dB          34.4    34.4    63.5    28 (stretch)      extracted
+Supply rejection, 1 MHz, 5 mA                             dB          -1.4    -0.3    1.0                       extracted
+Undershoot, 0.5 to 5 mA in 1 us                           mV          43.6    51.3    93.5    250               extracted
+Overshoot, 5 to 0.5 mA in 1 us                            mV          67.4    73.4    138.0   250               extracted
+Settling to 1% after a load edge                          us          1.12    1.31    1.80    10                extracted
+Start-up to 1% after enable, 50 uA to 5 mA                us          3.58    8.03    13.6    20                extracted
+Start-up with mismatch, tt, 10 runs                       us          5.71            8.81    20                extracted
+Reference at 90% after enable                             us          0.47    0.54    0.80    20                extracted
 Output while disabled, 1 mA resistive load                V           0.000   0.000   0.012   -0.1 to 0.1       extracted
-Quiescent current, no load                                uA                  45.7            120               extracted
-Tail servo phase margin                                   deg         75.3    78.3    80.4    60 minimum        extracted
+Quiescent current, no load                                uA                  48.4            120               extracted
+Tail servo phase margin                                   deg         75.6    78.6    80.6    60 minimum        extracted
 Injector current after start, share of reference          %           0.0001  0.0001  0.0003  1                 extracted
 Trim range up, code 0 to +7                               %           2.15    2.17    2.19    2 minimum         extracted
 Trim range down, code 0 to -8                             %           2.34    2.37    2.39    2 minimum         extracted
 Largest trim step                                         %           0.306   0.310   0.313   0.35              extracted
-Amplifier noise at its input, 10 Hz to 100 kHz            uVrms       8.42    10.8    14.9    28.9              layout
+Amplifier noise at its input, 10 Hz to 100 kHz            uVrms       8.51    10.9    15.2    28.9              layout
 Bias reference at 90% after enable, block alone           us          0.39    0.43    0.64    20                layout
-Model rejection at 10 kHz and 5 mA                        dB          32.7    39.7    40.7                      model
-Model against transistors, rejection at 10 kHz            dB                  0.11            3 at tt           model
+Model rejection at 10 kHz and 5 mA                        dB          52.2    53.6    56.3                      model
+Model against transistors, rejection at 10 kHz            dB          0.33    0.47    0.71    3 at tt, 1 all    model
 Model trim range up, code 0 to +7                         %           2.14    2.17    2.19    2 minimum         model
 Model trim range down, code 0 to -8                       %           2.34    2.37    2.39    2 minimum         model
 ========================================================  ==========  ======  ======  ======  ================  =========
@@ -159,11 +166,36 @@ Model trim range down, code 0 to -8                       %           2.34    2.
 The block rows come from ``signoff run signoff/loden_ea.toml`` and
 ``signoff run signoff/loden_bias.toml`` on the same commit, both of which
 ended SIGNOFF PASS with zero DRC errors and an LVS match. The 100 kHz
-rejection is a stretch row of the specification and gates nothing. It is
-missed at every corner, because the loop gain at 100 kHz is only about
-20 dB with the crossover near 1 MHz. The lowest 10 kHz rejection, at
-fs_hot, meets its row by 2.7 dB, short of the 36 dB that the design aimed
-for (design notes, note 9).
+rejection is a stretch row of the specification, and a project row now
+holds it at 28 dB, with another at 45 dB at 10 kHz.
+
+The loop gain at 100 kHz is only about 20 dB with the crossover near
+1 MHz, and with the loop open the output follows the supply, because Cc
+holds pg to vout and the ripple appears whole across the pass device's
+Vsg. The feed-forward branch in loden_ea cancels that path. Four MIM units
+Cx (about 7.4 pF, bottom plate on vdd) feed a node held by a local loop,
+and a common-gate device (MCG) carries their current into pg. Cx is sized
+so that pg follows the supply by 1 + r, where r = gds/gm of the pass
+device at 5 mA (0.17 at tt, 0.36 at fs_hot), with Cx in proportion to Cc
+so that both follow the MIM corner. The branch draws 0.3 uA through MCG,
+and a matched sink takes the same current from the mirror node, so pg
+stays balanced and the output moves by at most 0.3 mV. A clamp empties
+the node after a fast supply rise, so a supply ramp of 2 us with enable
+high settles within 7 us of its end (doc/crossings.rst). The rejection at
+each corner is listed below.
+
+================  ======  =======  ======  ======  ======
+Rejection (dB)    tt      ss_cold  ss_hot  ff_hot  fs_hot
+================  ======  =======  ======  ======  ======
+10 kHz            53.1    55.6     54.7    52.4    51.7
+100 kHz           34.4    36.3     45.6    35.1    63.5
+1 MHz             -0.3    -0.2     -1.2    1.0     -1.4
+================  ======  =======  ======  ======  ======
+
+Without the branch (commit bd79f96) the same testbench gave 32.7 to
+40.8 dB at 10 kHz, 13.0 to 20.9 dB at 100 kHz and 0.2 to 2.8 dB at
+1 MHz. Near 1 MHz the branch's own pole lets the injected current lag,
+which costs 1.1 to 3.0 dB there.
 
 The trim logic is judged on its own. Its self-checking testbench made 129
 checks on the RTL and on the gate netlist with no failure, the reset test
@@ -177,27 +209,33 @@ slack and no routing violation (section 9).
 The noise is dominated by the flicker and thermal noise of the input pair.
 The breakdown below comes from tools/noise_budget.tcl after the noise
 testbench at tt and 1 mA, run as ``signoff sim signoff/loden.toml noise
---corner tt --schematic`` on commit ba4f557, because the extracted
+--corner tt,fs_hot --schematic`` on commit c0f25e3, because the extracted
 amplifier's devices carry new names and cannot be told apart by group.
-The total is 18.06 uVrms at the output, 11.61 uVrms at the reference input
+The total is 18.22 uVrms at the output, 11.72 uVrms at the reference input
 with a closed-loop gain of 1.555. Each share is given as the resistance
 at the reference input whose thermal noise over the same band gives the
-same power. The whole amounts to 81.3 kohm.
+same power. The whole amounts to 82.8 kohm.
 
 ==================================================  ===========  =====================
 Contributor                                         Share        Equivalent resistance
 ==================================================  ===========  =====================
-Input pair M1, M2                                   71.7%        58.3 kohm
-Divider, its tap switches and the 1 kohm reference  15.0%        12.2 kohm
-Second stage, mirror, servo and bias                10.7%        8.69 kohm
-Load resistors RL1, RL2                             2.7%         2.18 kohm
-Pass device and the rest                            under 0.01%  3.1 ohm
+Input pair M1, M2                                   70.4%        58.3 kohm
+Divider, its tap switches and the 1 kohm reference  14.7%        12.2 kohm
+Second stage, mirror and servo                      10.2%        8.41 kohm
+Load resistors RL1, RL2                             2.6%         2.18 kohm
+Supply feed-forward branch                          1.9%         1.60 kohm
+Bias reference and trim logic                       0.2%         168 ohm
+Pass device and the rest                            under 0.01%  3.5 ohm
 ==================================================  ===========  =====================
 
-With the amplifier extracted the same testbench gives 18.06 uVrms at tt
-and 24.44 uVrms at fs_hot, where the amplifier holds 88.4% and the divider
-11.5% of the power. The largest single devices are the four fingers of
-each pair transistor, at 9.0% each at tt. res_high_po has thermal noise
+The feed-forward branch adds noise in two ways. Its sinks put their
+current noise into pg, and the voltage noise of the node that holds Cx
+drives a current s·Cx·v into pg, which rises with frequency. The sinks
+share their gate with a reference diode whose own noise cancels at pg,
+and the branch takes 3.7% of the power at fs_hot (24.87 uVrms in the same
+run). With the amplifier extracted, the run of commit c0f25e3 gives
+18.22 uVrms at tt and 24.88 uVrms at fs_hot, where the amplifier holds
+88.6% and the divider 11.1% of the power. res_high_po has thermal noise
 and no flicker noise in the kit's model.
 
 7. Trim
@@ -240,55 +278,65 @@ cannot carry the load's current back. It steps every 1 ns by default with
 a linearly implicit Euler update of three states: the pass gate, the
 output and the voltage across Cc. The error amplifier is a
 transconductance behind its second pole, with its output conductance, its
-capacitance at pg, the supply term of the second stage and its full-steer
-current limits. The pass device is an EKV law fitted to the current, gm_p
-and gds_p at 5 mA, with its gate capacitances. The divider applies the
-trim rule, and the enable delay holds the output low until the amplifier
-pulls the gate down.
+capacitance at pg, the supply term of the second stage, and a drive that
+saturates towards its full-steer currents along a fitted knee on each
+side. The feed-forward branch is a current s·Cx·v(vdd) into pg through its
+own pole. The pass device is an EKV law fitted to the current, gm_p and
+gds_p at 5 mA, with its slope factor fitted at a light-load point, and
+with the gate's and the drain's capacitances taken separately, since they
+are not reciprocal. The divider applies the trim rule, and the enable
+delay holds the output low until the amplifier pulls the gate down.
 
 The model bench (model/model_bench.tcl) runs the block testbenches under
 benches/model at each corner, writes the parameters, runs the model in
 Icarus under a 10 mV, 10 kHz supply tone at 5 mA, and compares it with the
-transistor regulator under the same tone. The parameters at tt are given
-below.
+transistor regulator under the same tone. The parameters at tt in the run
+of commit c0f25e3 are given below.
 
 =============  ==========  =====  =====================================================
 Parameter      Value       Unit   Testbench
 =============  ==========  =====  =====================================================
-gm_ea_s        60.0        uS     amplifier, fb to pg, at the 5 mA operating point
-pole_ea_hz     6.10        MHz    amplifier, 45 degrees of transconductance lag
-go_ea_s        48.3        nS     amplifier, output conductance at pg
-c_ea_f         15.8        fF     amplifier, output capacitance at pg
-gsup_ea_s      -1.55       nS     amplifier and bias, supply to pg current
-source_ea_a    2.03        uA     amplifier, full steer into pg
-sink_ea_a      1.96        uA     amplifier, full steer out of pg
-t_enable_s     2.29        us     amplifier and bias, enable to half the pull-down
+gm_ea_s        59.9        uS     amplifier, fb to pg, at the 5 mA operating point
+pole_ea_hz     6.19        MHz    amplifier, 45 degrees of transconductance lag
+go_ea_s        47.2        nS     amplifier, output conductance at pg
+c_ea_f         46.9        fF     amplifier, output capacitance at pg
+gsup_ea_s      0.45        nS     amplifier and bias, supply to pg current
+source_ea_a    1.71        uA     amplifier, full steer into pg
+sink_ea_a      1.98        uA     amplifier, full steer out of pg
+knee_source    4.15               amplifier, DC sweep of fb
+knee_sink      4.01               amplifier, DC sweep of fb
+t_enable_s     0.48        us     amplifier and bias, enable to half the pull-down
+c_inj_f        7.71        pF     feed-forward, supply to pg current at 10 kHz
+pole_inj_hz    1.53        MHz    feed-forward, 3 dB below s·Cx
 gm_p_s         26.8        mS     pass device at 5.03 mA, Vsg 1.067 V
 gds_p_s        4.58        mS     pass device at Vsd 0.40 V
-cgs_p_f        214         fF     pass device
-cgd_p_f        112         fF     pass device
-cc_f           5.28        pF     compensation
+n_pass         2.05               pass device, gm at 50 uA plus the divider
+cgs_p_f        318         fF     pass device, gate charge against the source
+cgd_p_f        7.8         fF     pass device, gate charge against the drain
+cdg_p_f        112         fF     pass device, drain charge against the gate
+cc_f           5.64        pF     compensation
 rz_ohm         2.00        kohm   compensation
 ratio_code0    0.6428             divider, sel8
 ratio_step     0.001949           divider, mean step a code
 r_divider_ohm  47.0        kohm   divider
 =============  ==========  =====  =====================================================
 
-The model's rejection agrees with the transistors within 0.12 dB at every
+The model's rejection agrees with the transistors within 0.71 dB at every
 corner in the same run.
 
 ======================  ======  =======  ======  ======  ======
 Rejection at 10 kHz     tt      ss_cold  ss_hot  ff_hot  fs_hot
 ======================  ======  =======  ======  ======  ======
-Model (dB)              39.68   40.74    35.97   39.16   32.65
-Transistors (dB)        39.79   40.84    36.06   39.28   32.74
+Model (dB)              53.57   56.33    55.27   52.72   52.16
+Transistors (dB)        53.10   55.62    54.67   52.39   51.70
 ======================  ======  =======  ======  ======  ======
 
 Records too long for CI run on the model with ``make model-runs`` and are
-kept in doc/model_runs.rst. On commit ba4f557 the model's rejection from
-100 Hz to 10 MHz stayed within 0.20 dB of the transistors' AC curve, its
-load-step undershoot and overshoot were 45.3 and 59.6 mV against 49.2 and
-66.5 mV, and its start-up at 5 mA took 9.21 us against 9.29 us.
+kept in doc/model_runs.rst, which names its commit and gives the model's
+rejection from 100 Hz to 10 MHz, the load step and the start-up next to
+the transistors'. The slope factor fitted at light load leaves gm_p 9 to
+13% low between 0.5 and 2 mA, so the model's load step from 0.5 to 5 mA
+overshoots more than the transistors do (design notes, note 22).
 
 9. Trim logic
 =============
@@ -314,15 +362,17 @@ Detailed-route violations                          0         0
 10. Typical curves
 ==================
 
-The curves were drawn by ``make plots`` on commit 79cd07d from each
-testbench's own wrdata output at tt (doc/plots.txt). The circuit and the
-testbenches' figures are the same as on commit ba4f557.
+The curves were drawn by ``make plots`` from each testbench's own wrdata
+output at tt (doc/plots.txt names the commit). The rejection curve is
+drawn beside that of commit bd79f96, the design without the feed-forward,
+from the same testbench run in a worktree of that commit.
 
 Output noise density at 1 mA and its running integral from 10 Hz:
 
 .. image:: noise_density.png
 
-Supply rejection at 5 mA from 100 Hz to 10 MHz:
+Supply rejection at 5 mA from 100 Hz to 10 MHz, with and without the
+feed-forward:
 
 .. image:: psrr.png
 
@@ -343,10 +393,13 @@ Output after enable into 28 kohm, 1.4 kohm and 280 ohm with 100 pF:
 
 The error amplifier and the bias reference are drawn by Magic Tcl scripts
 from the kit's generated devices. The input pair is a common-centroid
-array with dummies, RL1 and RL2 are interleaved with dummies, and the
-matched pairs sit side by side inside guard rings. loden_ea takes
-11,841 um² and loden_bias 2,498 um². The pictures were drawn by ``make
-layout-png``.
+array with dummies. RL1 and RL2 are drawn ABBA, and RS9 with RS10 and the
+feed-forward sinks' resistors RSX with RSN are interleaved in one ring
+each with end dummies. The PMOS row of the second stage stands under the
+load resistors' near ends, with M9 and M10 under M8 and M6, and the four
+Cx units lie over the resistor banks. loden_ea takes 8,555 um² and
+loden_bias 2,498 um² (``signoff run`` of each block's configuration on
+commit c0f25e3). The pictures were drawn by ``make layout-png``.
 
 .. image:: loden_ea_layout.png
 

@@ -289,3 +289,24 @@ With Cx feeding pg, each 10 ns supply step reached pg as a one-step pulse
 when the model stepped every 1 ns, and the samples caught a sawtooth
 (56.76 dB at tt against 55.68 dB from the model's own linear solution).
 The model now steps once per supply update.
+
+24. Redrawing the amplifier with the branch
+===========================================
+
+Five faults were met while loden_ea was redrawn with the feed-forward
+branch. The kit's generator clips a MIM unit at 30 um, so the Cx units
+came out at 30.0 um until the call passed wmax and lmax with the size. The
+generated 2 x 2 MIM array left its columns unjoined, so the bottom plates
+are now filled into one metal3 plate on vdd and the top plates are joined
+on metal4. LVS refused devices whose source reached vss only through the
+substrate under their own guard ring, so every such ring is joined to vss
+in metal. Magic asks unrelated metal3 to keep 1.34 um from a MIM edge
+(capm.11), which keeps the metal3 spines of the west column 1.7 um clear.
+The clamp MK shares the well of MLV through a bridging well rectangle,
+because two wells on one net less than 1.27 um apart are flagged by
+nwell.2a when they do not touch. The cell ends at 8,555 um² against an aim
+of 7,000 um², because only the resistor row can lie under the Cx array,
+and out1 and out2 run about 37 um on metal3 against an aim of 10 um,
+because the PMOS and NMOS rows stand between the load's near ends and the
+pair (``signoff run signoff/loden_ea.toml`` on commit c0f25e3, SIGNOFF
+PASS).

@@ -185,9 +185,11 @@ margin is 46.9 degrees (ss_cold_low_rc).
      - Not fixed. Three recorded attempts (doc/design_notes.rst, note 9)
        left psrr_10k at 32.3 to 33.0 dB at fs_hot against the aim of
        36 dB, because the crossover there follows the smaller drop, the
-       high resistors and the high capacitor together. The binding row
-       (30 dB) holds at every corner and crossing.
-     - rows psrr_10k and phase_margin at every corner; doc/crossings.rst
+       high resistors and the high capacitor together. The crossover
+       spread itself remains, but the supply feed-forward (section 3)
+       now gives 51.7 dB at fs_hot, so the 36 dB aim is met.
+     - rows psrr_10k, psrr_10k_cancel and phase_margin at every corner;
+       doc/crossings.rst
    * - F4
      - M6 (W/L 1/6) needs a Vdsat of 0.55 V and leaves saturation at ff,
        1.7 V, 85 C and 50 uA, where its Vds is 0.46 V and the DC loop gain
@@ -204,9 +206,10 @@ margin is 46.9 degrees (ss_cold_low_rc).
        the loop open Cc holds pg to vout and the output follows the
        supply.
      - minor
-     - Not for this stage. The stretch row psrr_100k stays missed, 13 dB
-       at worst.
-     - row psrr_100k (stretch)
+     - Fixed by the supply feed-forward into pg (section 3). The
+       rejection at 100 kHz is now 34.4 dB at worst over the five
+       corners, where it was 13.0 dB.
+     - rows psrr_100k (stretch) and psrr_100k_held
    * - F6
      - The disabled pass device leaks, about 8 uA at ff_hot. The output
        sits at 11.8 mV on 1.4 kohm, and at 0.23 V with no external load.
@@ -215,3 +218,147 @@ margin is 46.9 degrees (ss_cold_low_rc).
        startup bench also prints the disabled output at 50 uA
        (vout_off_50u_v, 0.118 V at ff_hot) and at 5 mA, unjudged.
      - startup bench, row output_disabled and vout_off_50u_v
+
+3. Review of the supply feed-forward plan
+=========================================
+
+The plan for the supply feed-forward was read by a reviewer who had no
+part in it, against the specification and the landed design's results.
+Each fault below was fixed in the plan before the branch was designed,
+and no limit was eased. Figures come from ``signoff run
+signoff/loden.toml`` on commit c0f25e3 (amplifier and bias extracted)
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The branch's own bias puts its whole current noise into pg, where
+       gm_ea is only 33 uS at fs_hot. A sink and a source of 3 uA add
+       78 uV² at the output and break the 25 uVrms stretch row. A plain
+       common-gate node at 1 uA reaches only 0.5 MHz, and charging Cx
+       through 1 uA after a power-up with enable high adds about 11 us.
+     - serious
+     - The sinks run at 0.3 uA with 0.15 V across their resistors, the
+       injection node is held by a local loop, and the clamp MK empties
+       Cx after a fast supply rise. Output noise at fs_hot is 24.88 uVrms
+       against 24.44 before the branch.
+     - rows noise and noise_stretch at every corner; supply ramp of 100,
+       10 and 2 us with enable high, row ramp_settling in doc/crossings.rst
+   * - T2
+     - The filter sizes of the first draft of the reference filter break
+       the noise split between the branch and the filter.
+     - serious
+     - The 32.5 uV² of headroom at fs_hot is split, 24 uV² for the branch
+       and 4 uV² for the filter. The branch uses about 20 uV².
+     - open until the reference filter is built; noise row at fs_hot
+   * - T3
+     - A reference filter bypass tied only to the enable edge freezes a
+       late reference, and benches that start from an operating point
+       hide it.
+     - serious
+     - The bypass stays closed until the loop regulates and whenever the
+       pin and the filtered node differ.
+     - open until the reference filter is built
+   * - T4
+     - With the branch in place a doubled Cc still meets the 30 dB row at
+       10 kHz, so the planted fault miller_multiplier escapes.
+     - serious
+     - Project row psrr_10k_cancel holds 45 dB at 10 kHz at every corner,
+       and the fault points at it. With the fault the rejection falls to
+       32.1 to 41.6 dB and signoff reports the fault caught. The model's
+       rejection falls with it, from 53.6 to 40.7 dB at tt (``signoff
+       sim signoff/loden.toml model --corner tt`` on a patched copy).
+     - fault miller_multiplier on row psrr_10k_cancel
+   * - T5
+     - Centring k on r instead of 1 + r gives only 2.6 dB, and a 3 uA
+       bias puts 2.7 mV of offset at the output at fs_hot.
+     - minor
+     - Cx is sized for k = 1 + r between tt and fs_hot. The branch's DC
+       current is taken from both sides of the mirror by matched sinks,
+       which moves the output by at most 0.24 mV at the corners.
+     - rows vout and vout_mismatch
+
+4. Review of the feed-forward branch
+====================================
+
+The branch as designed (schematic on commit 82ef30c) was reviewed by a
+reviewer who had no part in it, with scratch runs at the five corners and
+40 further combinations of process, supply, temperature and passives.
+The review found no latched state and kept the local loop above 43
+degrees of margin everywhere. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - U1
+     - With enable tied high, a supply ramp of 10 us or 2 us carries the
+       injection node up with Cx to 1.6 V or more, and only the 0.3 uA
+       sink discharges it. Meanwhile MSN still takes its current from the
+       mirror, so the output sits up to 13 mV low and settles 26 to 34 us
+       after the ramp ends.
+     - serious
+     - The clamp MK (pfet_01v8_lvt W 2 L 0.5, in the well of MLV) pulls
+       inj to vss whenever cg falls a threshold below it, which happens
+       only when the local loop saturates. Settling after the ramp is
+       6.9 us at worst (schematic, five corners). MK is off by the Vgs of
+       MCG in normal operation.
+     - supply ramp of 100, 10 and 2 us, rows ramp_settling and
+       ramp_overshoot in doc/crossings.rst
+   * - U2
+     - The drawn amplifier did not yet hold the branch, so the regulator
+       configuration simulated an extraction without it.
+     - fatal
+     - layout/loden_ea.tcl draws the branch. signoff/loden_ea.toml ends
+       SIGNOFF PASS with an LVS match.
+     - signoff/loden_ea.toml
+   * - U3
+     - The real-number model had no injection, 15.3 dB from the
+       transistors at 10 kHz.
+     - serious
+     - The model injects s·Cx·v(vdd) into pg through its own pole, with
+       both taken from benches/model/injection.sp at each corner. The
+       model is within 0.71 dB of the transistors at every corner.
+     - rows model_psrr and model_psrr_corners
+   * - U4
+     - Recovering from dropout (supply 1.8 to 1.5 V and back, 1 us edges,
+       5 mA), pg falls to 0.17 V and inj follows it through MCG, so Cx
+       hangs on pg on the way out. The overshoot is 226 mV at tt against
+       148 mV before the branch.
+     - moderate
+     - Not fixed. No row bounds it and it stays under the 250 mV of the
+       load step. Limiting cg, so that MCG opens when pg falls below inj,
+       is the place to start.
+     - not covered by a kept testbench
+   * - U5
+     - At sf, -40 C, 1.7 V the level shift puts inj at 0.077 V, so MSX is
+       in triode and takes 42% less than MSN. The output moves 1.6 mV with
+       high passives and 2.4 mV with low passives.
+     - minor
+     - Not fixed. Both stay inside the output rows, and the crossing
+       sf_cold_low_rc is now in doc/crossings.rst. An n-type level shift
+       would track MCG and MSX more closely.
+     - row vout at the crossings in doc/crossings.rst
+   * - U6
+     - The injection pole (the local loop's crossover) is 0.6 to 1.3 MHz
+       against the 2 MHz of the plan. At fs, 85 C, 1.95 V with high
+       passives the rejection at 100 kHz is 30.6 dB against the 31 dB
+       aim.
+     - minor
+     - Not fixed. A larger RZG left that figure within 0.1 dB, because the
+       shortfall there comes from the centring of Cx at 1.95 V, not from
+       the pole. The 28 dB row holds.
+     - row psrr_100k_held
+

@@ -12,8 +12,12 @@ twentieth of the pair's own noise power, where a mirror load adds about as
 much as the pair. A pair of source-degenerated PMOS devices (M6 and M8)
 with a degenerated NMOS mirror drives the pass gate, a common-mode servo
 sets the first-stage tail, and Miller compensation from the output to the
-pass gate sets the dominant pole. The amplifier and the bias reference are
-drawn in Magic and simulated from their extracted layouts.
+pass gate sets the dominant pole. A feed-forward branch injects into the
+pass gate a current proportional to the slope of the supply, so that the
+gate follows the supply by 1 + gds/gm of the pass device and the supply
+ripple no longer reaches the output through the pass device's Vsg. The
+amplifier and the bias reference are drawn in Magic and simulated from
+their extracted layouts.
 
 ## 1. Block diagram
 
@@ -28,7 +32,8 @@ testbench. loden joins both pairs.
              +-------------------+ out1,out2 +-----------+  pg +--------+
  fb_gate --> | M1/M2 pair        |---------->| M6 / M8   |---->| pass   |--+-- vout -- 100 pF, load
              | RL1, RL2 res_high |           | M9/M10    |     | pfet   |  |
-             +---------^---------+           +-----^-----+     +--------+  |
+             +---------^---------+           +-----^-----+  +->+--------+  |
+                       |                           | Cx,MCG-+     |        |
                        | tail <-- servo            | pbias        ^ Cc+Rz  |
              +---------+---------------------------+------+       +--------+
              | loden_bias: beta multiplier, start-up, en_b |       |
@@ -42,9 +47,9 @@ The blocks are listed below.
 | Cell | View | Function |
 |---|---|---|
 | loden_bias | cells/loden_bias.sch, layout/loden_bias.tcl | Beta-multiplier reference, 1 uA units, start-up sensed by a diode-type device, enable |
-| loden_ea | cells/loden_ea.sch, layout/loden_ea.tcl | Resistor-loaded pair, M6/M8 second stage with 70 kohm source resistors, NMOS mirror with 250 kohm source resistors, common-mode tail servo, pg pull-up while disabled |
+| loden_ea | cells/loden_ea.sch, layout/loden_ea.tcl | Resistor-loaded pair, M6/M8 second stage with 70 kohm source resistors, NMOS mirror with 250 kohm source resistors, common-mode tail servo, supply feed-forward into pg, pg pull-up while disabled |
 | loden_pass | cells/loden_pass.sch | pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers |
-| loden_comp | cells/loden_comp.sch | Cc of 5.25 pF (cap_mim_m3_1) in series with Rz of 2 kohm (res_high_po) |
+| loden_comp | cells/loden_comp.sch | Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 2 kohm (res_high_po) |
 | loden_div | cells/loden_div.sch | 47 kohm res_high_po divider, 16 taps, transmission gates to fb |
 | loden_trim | rtl/loden_trim.sv | Tap decoder and enable buffer, synthesised onto sky130_fd_sc_hd and simulated as transistors |
 | loden_core, loden | netlist/loden.spice | Top level with estimated wires between blocks |
@@ -56,8 +61,8 @@ and code +7 selects sel15 nearest vss.
 ## 2. Results
 
 The table gives the worst value of every locked row at each of the five
-corners, from `signoff run signoff/loden.toml` on commit ba4f557, which
-ended SIGNOFF PASS with all 35 rows met and its three planted faults
+corners, from `signoff run signoff/loden.toml` on commit c0f25e3, which
+ended SIGNOFF PASS with all 38 rows met and its three planted faults
 caught. The amplifier (loden_ea) and the bias reference (loden_bias) are
 simulated from their extracted layouts with wiring capacitance. The
 divider, pass device, compensation and trim logic are schematic netlists
@@ -69,49 +74,72 @@ figures as least, typical and greatest values.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 | uVrms | 18.1 | 14.6 | 21.8 | 21.2 | 24.4 |
-| Output noise, stretch | at most 25 | uVrms | 18.1 | 14.6 | 21.8 | 21.2 | 24.4 |
-| Dropout at 5 mA | at most 250 | mV | 117.4 | 126.4 | 129.8 | 110.0 | 108.4 |
-| Phase margin, 50 uA to 5 mA | at least 45 | deg | 58.6 | 57.3 | 60.0 | 60.5 | 68.5 |
-| Supply rejection, 10 kHz, 5 mA | at least 30 | dB | 39.8 | 40.8 | 36.1 | 39.3 | 32.7 |
-| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 | dB | 19.9 | 20.9 | 16.2 | 19.4 | 13.0 |
-| Load step undershoot | at most 250 | mV | 49.2 | 41.0 | 72.8 | 56.7 | 91.5 |
-| Load step overshoot | at most 250 | mV | 66.5 | 56.7 | 99.7 | 76.1 | 127.3 |
-| Load step settling to 1% | at most 10 | us | 1.25 | 1.24 | 1.45 | 1.28 | 1.75 |
-| Start-up to 1% | at most 20 | us | 9.29 | 14.2 | 11.0 | 6.13 | 11.1 |
-| Reference start to 90% | at most 20 | us | 0.51 | 0.552 | 0.752 | 0.454 | 0.658 |
-| Quiescent current, no load | at most 120 | uA | 45.7 |  |  |  |  |
-| Output at 1 mA, typical | 1.386 to 1.414 | V | 1.4001 |  |  |  |  |
-| Output at 50 uA, 1 mA, 5 mA | 1.379 to 1.421 | V | 1.3998 to 1.4003 | 1.3997 to 1.4001 | 1.3996 to 1.4003 | 1.4002 to 1.4019 | 1.3996 to 1.4009 |
-| Model against transistors, rejection at 10 kHz | at most 3 | dB | 0.106 |  |  |  |  |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 | uVrms | 18.2 | 14.7 | 22.1 | 21.5 | 24.9 |
+| Output noise, stretch | at most 25 | uVrms | 18.2 | 14.7 | 22.1 | 21.5 | 24.9 |
+| Dropout at 5 mA | at most 250 | mV | 105.4 | 116.7 | 115.6 | 96.7 | 97.2 |
+| Phase margin, 50 uA to 5 mA | at least 45 | deg | 59.9 | 58.8 | 61.2 | 61.7 | 69.5 |
+| Supply rejection, 10 kHz, 5 mA | at least 30 | dB | 53.1 | 55.6 | 54.7 | 52.4 | 51.7 |
+| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 | dB | 34.4 | 36.3 | 45.6 | 35.1 | 63.5 |
+| Load step undershoot | at most 250 | mV | 51.3 | 43.6 | 74.1 | 59.0 | 93.5 |
+| Load step overshoot | at most 250 | mV | 73.4 | 67.4 | 112.2 | 81.1 | 138.0 |
+| Load step settling to 1% | at most 10 | us | 1.31 | 1.38 | 1.56 | 1.30 | 1.80 |
+| Start-up to 1% | at most 20 | us | 8.03 | 13.6 | 9.36 | 4.83 | 8.11 |
+| Reference start to 90% | at most 20 | us | 0.541 | 0.585 | 0.797 | 0.482 | 0.695 |
+| Quiescent current, no load | at most 120 | uA | 48.4 |  |  |  |  |
+| Output at 1 mA, typical | 1.386 to 1.414 | V | 1.4002 |  |  |  |  |
+| Output at 50 uA, 1 mA, 5 mA | 1.379 to 1.421 | V | 1.3999 to 1.4004 | 1.3996 to 1.3999 | 1.3997 to 1.4004 | 1.4004 to 1.4021 | 1.3998 to 1.4012 |
+| Model against transistors, rejection at 10 kHz | at most 3 | dB | 0.469 |  |  |  |  |
 | Trim logic bench, failed checks | at most 0 |  | 0 |  |  |  |  |
 | Trim logic reset test, unknown outputs | at most 0 |  | 0 |  |  |  |  |
 | Flow setup slack, slow and fast | at least 0 | ns | 9.819 |  |  |  |  |
 | Flow hold slack, slow and fast | at least 0 | ns | 8.430 |  |  |  |  |
 | Flow detailed-route violations | at most 0 |  | 0 |  |  |  |  |
 
-The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3939
-to 1.4069 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
-stretch row of 28 dB at 100 kHz is missed (13.0 dB at fs_hot) and gates
-nothing. The 10 kHz rejection at fs_hot, 32.7 dB, meets its row but not
-the design aim of 36 dB (doc/design_notes.rst, note 9).
+The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3921
+to 1.4083 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
+stretch rows hold at every corner, 24.88 uVrms of noise and 34.4 dB at
+100 kHz at worst.
 
-The project rows of the same run are all met at every corner: trim range
-of +2.15% and -2.34% at worst with steps of at most 0.313%, the same range
-from the model, servo phase margin of at least 75.3 degrees, start-up
-injector current below 0.0004% of the reference current, output below
-12 mV while disabled at 1 mA, start-up judged against the enabled
-operating point, and start-up after each enable at three loads with 10
-mismatch samples (9.88 us at worst).
+The feed-forward branch drives pg with s·Cx·v(vdd) through a common-gate
+device whose source node is held by a local loop. It changes the supply
+rejection at 5 mA as follows (psrr testbench in the same run, and the same
+testbench at the five corners on commit bd79f96, with the 1 MHz figure
+added in a scratch copy, for the figures without it).
+
+| Frequency | Without, bd79f96 (dB) | With, tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| 10 kHz | 32.7 to 40.8 | 53.1 | 55.6 | 54.7 | 52.4 | 51.7 |
+| 100 kHz | 13.0 to 20.9 | 34.4 | 36.3 | 45.6 | 35.1 | 63.5 |
+| 1 MHz | 0.2 to 2.8 | -0.3 | -0.2 | -1.2 | 1.0 | -1.4 |
+
+Above the loop's crossover the rejection falls to about 0 dB with or
+without the branch. Near 1 MHz the branch's own pole (1.1 to 1.9 MHz,
+model bench) lets the injected current lag, so the rejection there is 1.1
+to 3.0 dB lower than without it, and the supply reaches the output with
+at most 1.4 dB of gain. The branch adds 2.7 uA of quiescent current,
+0.44 uVrms of output noise at fs_hot (3.7% of the power) and at most
+0.3 mV of output offset at the corners (regulation testbench, this run
+against bd79f96's).
+
+The project rows of the same run are all met at every corner: rejection
+of at least 45 dB at 10 kHz and 28 dB at 100 kHz, trim range of +2.15%
+and -2.34% at worst with steps of at most 0.313%, the same range from the
+model, the model within 0.71 dB of the transistors at 10 kHz at every
+corner, servo phase margin of at least 75.6 degrees, start-up injector
+current below 0.0004% of the reference current, output below 12 mV while
+disabled at 1 mA, start-up judged against the enabled operating point,
+and start-up after each enable at three loads with 10 mismatch samples
+(8.81 us at worst).
 
 The real-number model (model/loden.sv) takes its parameters from block
-testbenches at each corner (model/model_bench.tcl). Under a 10 mV, 10 kHz
-supply tone at 5 mA its rejection was within 0.12 dB of the transistors'
-at all five corners of the same run (39.68 against 39.79 dB at tt, 32.65
-against 32.74 dB at fs_hot). `make model-runs` on commit ba4f557 ran the
-records too long for CI on the model and wrote doc/model_runs.rst: the
-rejection from 100 Hz to 10 MHz stayed within 0.20 dB of the transistors,
-and the load step and start-up at tt are within 7 mV and 0.1 us.
+testbenches at each corner (model/model_bench.tcl), now with the pass
+device's slope factor fitted at a light-load point, a fitted large-signal
+curve for the amplifier, and the feed-forward as a supply-to-pg current
+through its own pole. Under a 10 mV, 10 kHz supply tone at 5 mA its
+rejection was within 0.71 dB of the transistors' at all five corners of
+the same run (53.57 against 53.10 dB at tt, 52.16 against 51.70 dB at
+fs_hot). `make model-runs` writes doc/model_runs.rst, which names the
+commit it ran on.
 
 The trim logic has a self-checking testbench (129 checks on the RTL and
 on the gate netlist in Icarus) and a reset test (256 cases of x, z, 0 and
@@ -127,24 +155,36 @@ and the hold slack at the fast one.
 The drawn blocks are signed off in their own configurations, both of which
 end SIGNOFF PASS with zero DRC errors and an LVS match. The figures below
 come from the extracted layouts, in `signoff run signoff/loden_ea.toml`
-and `signoff run signoff/loden_bias.toml` on commit ba4f557.
+and `signoff run signoff/loden_bias.toml` on commit c0f25e3.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Amplifier noise at its input, 10 Hz to 100 kHz (uVrms) | at most 28.9 | 10.8 | 8.42 | 13.0 | 12.9 | 14.9 |
+| Amplifier noise at its input, 10 Hz to 100 kHz (uVrms) | at most 28.9 | 10.9 | 8.51 | 13.2 | 13.1 | 15.2 |
 | Bias reference at 90% after enable (us) | at most 20 | 0.426 | 0.458 | 0.639 | 0.388 | 0.566 |
 
-loden_ea takes 11,841 um² and loden_bias 2,498 um². Their layouts are
-shown in doc/loden_ea_layout.png and doc/loden_bias_layout.png.
+loden_ea takes 8,555 um² and loden_bias 2,498 um². Their layouts are
+shown in doc/loden_ea_layout.png and doc/loden_bias_layout.png. The
+amplifier's layout holds the feed-forward branch, with the four Cx units
+over the resistor banks. RL1 and RL2 are drawn ABBA, RS9 and RS10 and the
+sink resistors RSX and RSN are interleaved in one ring each with end
+dummies, and the PMOS row stands under the load resistors' near ends with
+M9 and M10 under M8 and M6. The cell is larger than the 7,000 um² aimed at
+(its devices with their rings take about 6,500 um²), and out1 and out2 each
+run about 37 um on metal3 against the aim of 10 um, because the PMOS and
+NMOS rows stand between the load and the pair. Extraction puts 0.18 fF
+between out1 and out2 and 336 fF from inj to vdd at the edges of the Cx
+array, which raises the injection by about 4.5%.
 
 The noise budget (tools/noise_budget.tcl, run after the noise testbench)
 groups the devices of the extracted amplifier together, because extraction
-numbers them afresh. `signoff sim signoff/loden.toml noise --corner tt
---schematic` on commit ba4f557 splits the 18.06 uVrms at tt as follows:
-input pair 71.7%, divider with its switches and the 1 kohm reference
-resistor 15.0%, second stage, servo and bias 10.7%, load resistors 2.7%,
-pass device and the rest under 0.01%. The kit's res_high_po model has
-thermal noise and no flicker noise.
+numbers them afresh, so the split below comes from the schematic. `signoff
+sim signoff/loden.toml noise --corner tt,fs_hot --schematic` on commit
+c0f25e3 splits the 18.22 uVrms at tt as follows: input pair 70.4%, divider
+with its switches and the 1 kohm reference resistor 14.7%, second stage
+and servo 10.2%, load resistors 2.6%, feed-forward branch 1.9%, bias and
+trim logic 0.2%, pass device and the rest under 0.01%. At fs_hot
+(24.87 uVrms) the feed-forward branch takes 3.7%. The kit's res_high_po
+model has thermal noise and no flicker noise.
 
 ## 3. Open items
 
@@ -152,14 +192,16 @@ signoff/pending is empty: every row is met and every part of the
 specification is built. The four planted faults are caught in the same
 runs: a pass device of 30 um (tests/faults/pass_width.patch) by the vout
 rows, a doubled Miller capacitor (tests/faults/miller_multiplier.patch) by
-the 10 kHz rejection row, with the model's rejection falling with it, a
-trim decoder without its sign-bit inversion (tests/faults/tap_sign.patch)
-by the logic bench, and two metal tracks on one line in the bias layout
-(tests/faults/bias_track_short.patch) by LVS. The 100 kHz stretch row is
-missed and the 36 dB aim at 10 kHz is not reached, as above. `make
-crossings` runs every testbench at eight crossings outside the five
-corners and writes doc/crossings.rst. Findings F1 to F6 of the review of
-the first cut are in doc/design_review.rst, with F3, F5 and F6 still open.
+the 45 dB rejection row at 10 kHz, with the model's rejection falling with
+it, a trim decoder without its sign-bit inversion
+(tests/faults/tap_sign.patch) by the logic bench, and two metal tracks on
+one line in the bias layout (tests/faults/bias_track_short.patch) by LVS.
+`make crossings` runs every testbench at nine crossings outside the five
+corners and writes doc/crossings.rst. The findings of the reviews are in
+doc/design_review.rst. F6 (the disabled output at light load), U4 (the
+overshoot on recovery from dropout), U5 (the sinks' headroom at sf and
+-40 C) and U6 (the injection pole below 2 MHz) stay open, and T2 and T3
+belong to the reference filter, which is not built yet.
 
 ## 4. Use
 
