@@ -109,29 +109,38 @@ proc params::tone_amplitude {times values frequency} {
     return [expr {2.0 / $count * hypot($in_phase, $quadrature)}]
 }
 
-# Columns "time vdd time vout" as ngspice's wrdata writes them, kept where
-# from <= time < to
-proc params::read_tone {path from to} {
-    set text [read_text $path]
-    set times {}
-    set supply {}
-    set output {}
-    foreach line [split $text \n] {
+# Rows of two vectors against one scale, as ngspice's wrdata writes them
+# ("x a x b"), each returned as {x a b}
+proc params::wrdata_pairs {path what} {
+    set rows {}
+    foreach line [split [read_text $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {[llength $line] != 4} {
-            error "garbled tone line '$line'"
+            error "garbled $what line '$line'"
         }
         foreach value $line {
             if {![string is double -strict $value]} {
-                error "garbled tone line '$line'"
+                error "garbled $what line '$line'"
             }
         }
-        lassign $line time vdd time_again vout
-        if {$time != $time_again} {
-            error "tone columns out of step at '$line'"
+        lassign $line x a x_again b
+        if {$x != $x_again} {
+            error "$what columns out of step at '$line'"
         }
+        lappend rows [list $x $a $b]
+    }
+    return $rows
+}
+
+# Columns "time vdd time vout", kept where from <= time < to
+proc params::read_tone {path from to} {
+    set times {}
+    set supply {}
+    set output {}
+    foreach row [wrdata_pairs $path tone] {
+        lassign $row time vdd vout
         if {$time >= $from && $time < $to} {
             lappend times $time
             lappend supply $vdd
@@ -323,29 +332,14 @@ proc params::slope_factor {thermal vsd current gm light_current light_gm} {
 # with the full-steer current as the limit on each side. The knee of each
 # side is fitted to the DC sweep by least squares.
 
-# Columns "fb error fb current" as ngspice's wrdata writes a DC sweep
+# Columns "fb error fb current" of a DC sweep
 proc params::read_curve {path} {
-    set text [read_text $path]
     set errors {}
     set currents {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 4} {
-            error "garbled curve line '$line'"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "garbled curve line '$line'"
-            }
-        }
-        lassign $line sweep error sweep_again current
-        if {$sweep != $sweep_again} {
-            error "curve columns out of step at '$line'"
-        }
+    foreach row [wrdata_pairs $path curve] {
+        lassign $row sweep error current
         if {[llength $errors] > 0 && $error <= [lindex $errors end]} {
-            error "curve errors do not rise at '$line'"
+            error "curve errors do not rise at '$row'"
         }
         lappend errors $error
         lappend currents $current
