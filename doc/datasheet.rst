@@ -50,7 +50,7 @@ testbench can break each loop. loden joins both pairs.
    | M1/M2 pair      |---------->| M6 / M8   |---+--->| pass   |--+-- vout
    | RL1, RL2        |           | M9/M10    |   |    | pfet   |  |
    +--^----------^---+           +-----^-----+   |    +--------+  |
-      |          |                     |  vdd--Cx--MCG (feed-forward)
+      |          |                     |         +-MCG,Cx         |
       | fb       | tail <- servo       | pbias           ^ Cc+Rz  |
       |    +-----+---------------------+-----+           +--------+
       |    | loden_bias: beta multiplier,    |                    |
