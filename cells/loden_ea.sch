@@ -248,18 +248,18 @@ C {devices/lab_pin.sym} 920 -220 0 1 {name=lr10b lab=vss}
 C {devices/lab_pin.sym} 900 -250 0 0 {name=lr10c lab=vss}
 T {matched to RS9} 960 -280 0 0 0.2 0.2 {}
 T {Supply feed-forward} 4160 -1280 0 0 0.4 0.4 {}
-T {Cx = 4 x 1.84 pF, (1 + r) Ct - Cgs of the pass device with r = gds/gm
+T {Cx = 4 x 1.78 pF, (1 + r) Ct - Cgs of the pass device with r = gds/gm
 between tt (0.17) and fs_hot (0.36); c1 (bottom plate) on vdd} 4200 -1210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CX1 model=cap_mim_m3_1 W=30.2 L=30.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CX1 model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -1130 0 1 {name=l201 lab=inj}
 C {devices/lab_pin.sym} 4200 -1070 0 1 {name=l202 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 -1100 0 0 {name=CX2 model=cap_mim_m3_1 W=30.2 L=30.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 -1100 0 0 {name=CX2 model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -1130 0 1 {name=l203 lab=inj}
 C {devices/lab_pin.sym} 4320 -1070 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -1100 0 0 {name=CX3 model=cap_mim_m3_1 W=30.2 L=30.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -1100 0 0 {name=CX3 model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4440 -1130 0 1 {name=l205 lab=inj}
 C {devices/lab_pin.sym} 4440 -1070 0 1 {name=l206 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 -1100 0 0 {name=CX4 model=cap_mim_m3_1 W=30.2 L=30.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 -1100 0 0 {name=CX4 model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4560 -1130 0 1 {name=l207 lab=inj}
 C {devices/lab_pin.sym} 4560 -1070 0 1 {name=l208 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 -1100 0 0 {name=MCG L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X

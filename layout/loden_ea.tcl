@@ -486,14 +486,14 @@ vwire metal1 $x $ff_y [ring_t mcs]
 # ----------------------------------------------------------------------------
 # Cx array
 # ----------------------------------------------------------------------------
-# Four units of 30.2 um in two columns. The generator clips a unit to
+# Four units of 29.7 um in two columns. The generator clips a unit to
 # 30 um unless wmax and lmax are raised with it. The bottom plates are
 # filled into one metal3 plate on vdd, and the top plates' stubs rise over
 # the resistor row and join on metal4 as inj.
 
 set mim_x 32.86
 set mim_y -2.4
-place cx cap_mim_m3_1 $mim_x $mim_y {w 30.2 l 30.2 nx 2 ny 2 wmax 30.2 lmax 30.2}
+place cx cap_mim_m3_1 $mim_x $mim_y {w 29.7 l 29.7 nx 2 ny 2 wmax 29.7 lmax 29.7}
 set plate_l [expr {$mim_x - 32.66}]
 set plate_r [expr {$mim_x + 32.66}]
 rect metal3 $plate_l [expr {$mim_y - 31.2}] $plate_r [expr {$mim_y + 31.2}]
