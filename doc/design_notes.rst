@@ -310,3 +310,27 @@ and out1 and out2 run about 37 um on metal3 against an aim of 10 um,
 because the PMOS and NMOS rows stand between the load's near ends and the
 pair (``signoff run signoff/loden_ea.toml`` on commit c0f25e3, SIGNOFF
 PASS).
+
+25. Margin and rejection at the crossings
+=========================================
+
+With the feed-forward in place the 100 kHz rejection was aimed at 31 dB at
+every corner and crossing, and the phase margin at 50 degrees at every
+crossing once the amplifier was redrawn. Three changes were tried, each
+run with ``signoff sim`` of the psrr and stability testbenches at the
+corners and crossings.
+
+* Cc from 5.25 to 5.6 pF, with Cx in proportion: the least margin at
+  ss_cold_low_rc rose from 48.9 to 51.0 degrees on the schematic, and the
+  release overshoot at fs_hot from 226 to 232 mV (scratch runs, schematic).
+  Kept.
+* With the redrawn amplifier extracted (``make crossings`` on commit
+  c0f25e3) the margin at ss_cold_low_rc was 48.7 degrees, and the rejection
+  at 100 kHz at ff_hot_high_rc was 29.6 dB. Extraction adds 336 fF from inj
+  to vdd at the edges of the Cx array, which moves the cancellation
+  towards the fs_hot end (63.5 dB there, 34.4 dB at tt).
+* Rz from 2 to 4 kohm and the Cx units from 30.2 to 29.7 um: with the
+  extracted amplifier the margin at ss_cold_low_rc is 51.8 degrees and the
+  rejection at 100 kHz at ff_hot_high_rc 31.8 dB, at tt 36.4 dB (scratch
+  runs on the extracted netlist with the sizes edited). Kept, and rerun in
+  ``make crossings``.
