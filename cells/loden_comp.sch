@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 100 30 0 1 {name=l4 lab=vout}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC3 model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l6 lab=vout}
-T {Rz = 2 x 2 kohm in series, mid to pg: its zero below 10 MHz adds 3 degrees at the cold crossings} 0 90 0 0 0.2 0.2 {}
+T {Rz = 2 x 1.72 kohm in series, mid to pg: its zero below 10 MHz adds 3 degrees at the cold crossings} 0 90 0 0 0.2 0.2 {}
 T {The poly sits over an nwell tied to vout, because the cell has no vss pin.} 0 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 40 200 0 0 {name=RZ1 L=6.28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 170 0 1 {name=l9 lab=mid}

@@ -28,9 +28,9 @@ Features:
 
 * Output noise 18.2 uVrms (10 Hz to 100 kHz, 1 mA, typical)
 * Dropout 105 mV typical, 117 mV maximum at 5 mA
-* Supply rejection 53.1 dB typical, 51.7 dB minimum at 10 kHz and 5 mA
-* Supply rejection 34.4 dB minimum at 100 kHz and 5 mA
-* Phase margin at least 58 degrees from 50 uA to 5 mA with 100 pF
+* Supply rejection 54.3 dB typical, 50.7 dB minimum at 10 kHz and 5 mA
+* Supply rejection 36.5 dB minimum at 100 kHz and 5 mA
+* Phase margin at least 62 degrees from 50 uA to 5 mA with 100 pF
 * Quiescent current 48.4 uA typical
 * Start-up within 13.6 us of enable at every corner
 
@@ -68,7 +68,7 @@ loden_bias     Beta-multiplier reference, 1 uA units, start-up, enable
 loden_ea       Resistor-loaded pair, M6/M8 second stage, mirror, tail servo,
                supply feed-forward into pg
 loden_pass     pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers
-loden_comp     Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 2 kohm
+loden_comp     Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 3.45 kohm
 loden_div      47 kohm res_high_po divider with 16 taps and transmission gates
 loden_trim     Tap decoder and enable buffer on sky130_fd_sc_hd cells
 =============  ==================================================================
@@ -120,7 +120,7 @@ ss_cold (1.7 V, -40 C, resistors and capacitors high), ss_hot (1.7 V,
 85 C, high), ff_hot (1.95 V, 85 C, low) and fs_hot (1.7 V, 85 C, high).
 The typical value is the tt figure, the worst at tt where a testbench
 prints several. All figures come from ``signoff run signoff/loden.toml``
-on commit c0f25e3, which ended SIGNOFF PASS. In the source column,
+on commit 6b4edbc, which ended SIGNOFF PASS. In the source column,
 "extracted" means the whole regulator with the drawn amplifier and bias
 reference simulated from their extracted layouts with wiring capacitance,
 and the pass device, divider, compensation and trim gates from their
@@ -133,20 +133,20 @@ Parameter (condition)                                     Unit        Min     Ty
 ========================================================  ==========  ======  ======  ======  ================  =========
 Output at 1 mA, code 0                                    V                   1.4002          1.386 to 1.414    extracted
 Output at 50 uA, 1 mA and 5 mA, code 0                    V           1.3996  1.4002  1.4021  1.379 to 1.421    extracted
-Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3921          1.4083  1.372 to 1.428    extracted
+Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3924          1.4073  1.372 to 1.428    extracted
 Output noise, 10 Hz to 100 kHz, 1 mA                      uVrms       14.7    18.2    24.9    45 (stretch 25)   extracted
 Dropout at 5 mA, output 1% low                            mV          96.7    105     117     250               extracted
-Phase margin, 50 uA to 5 mA                               deg         58.8    59.9    85.8    45 minimum        extracted
-Crossover frequency, 50 uA to 5 mA                        MHz         0.41    0.95    1.11                      extracted
-Gain margin, 50 uA to 5 mA                                dB          19.6    20.3    37.9                      extracted
-Supply rejection, 10 kHz, 5 mA                            dB          51.7    53.1    55.6    30 minimum        extracted
-Supply rejection, 100 kHz, 5 mA                           dB          34.4    34.4    63.5    28 (stretch)      extracted
-Supply rejection, 1 MHz, 5 mA                             dB          -1.4    -0.3    1.0                       extracted
-Undershoot, 0.5 to 5 mA in 1 us                           mV          43.6    51.3    93.5    250               extracted
-Overshoot, 5 to 0.5 mA in 1 us                            mV          67.4    73.4    138.0   250               extracted
-Settling to 1% after a load edge                          us          1.12    1.31    1.80    10                extracted
-Start-up to 1% after enable, 50 uA to 5 mA                us          3.58    8.03    13.6    20                extracted
-Start-up with mismatch, tt, 10 runs                       us          5.71            8.81    20                extracted
+Phase margin, 50 uA to 5 mA                               deg         62.3    62.3    87.3    45 minimum        extracted
+Crossover frequency, 50 uA to 5 mA                        MHz         0.41    0.95    1.12                      extracted
+Gain margin, 50 uA to 5 mA                                dB          22.6    23.8    35.3                      extracted
+Supply rejection, 10 kHz, 5 mA                            dB          50.7    54.3    57.0    30 minimum        extracted
+Supply rejection, 100 kHz, 5 mA                           dB          36.5    36.5    51.6    28 (stretch)      extracted
+Supply rejection, 1 MHz, 5 mA                             dB          -0.7    0.6     2.0                       extracted
+Undershoot, 0.5 to 5 mA in 1 us                           mV          42.6    50.3    92.4    250               extracted
+Overshoot, 5 to 0.5 mA in 1 us                            mV          66.7    72.9    136.9   250               extracted
+Settling to 1% after a load edge                          us          1.13    1.31    1.81    10                extracted
+Start-up to 1% after enable, 50 uA to 5 mA                us          3.62    8.07    13.6    20                extracted
+Start-up with mismatch, tt, 10 runs                       us          5.69            8.40    20                extracted
 Reference at 90% after enable                             us          0.47    0.54    0.80    20                extracted
 Output while disabled, 1 mA resistive load                V           0.000   0.000   0.012   -0.1 to 0.1       extracted
 Quiescent current, no load                                uA                  48.4            120               extracted
@@ -157,8 +157,8 @@ Trim range down, code 0 to -8                             %           2.34    2.
 Largest trim step                                         %           0.306   0.310   0.313   0.35              extracted
 Amplifier noise at its input, 10 Hz to 100 kHz            uVrms       8.51    10.9    15.2    28.9              layout
 Bias reference at 90% after enable, block alone           us          0.39    0.43    0.64    20                layout
-Model rejection at 10 kHz and 5 mA                        dB          52.2    53.6    56.3                      model
-Model against transistors, rejection at 10 kHz            dB          0.33    0.47    0.71    3 at tt, 1 all    model
+Model rejection at 10 kHz and 5 mA                        dB          51.0    54.8    57.8                      model
+Model against transistors, rejection at 10 kHz            dB          0.23    0.52    0.80    3 at tt, 1 all    model
 Model trim range up, code 0 to +7                         %           2.14    2.17    2.19    2 minimum         model
 Model trim range down, code 0 to -8                       %           2.34    2.37    2.39    2 minimum         model
 ========================================================  ==========  ======  ======  ======  ================  =========
@@ -173,7 +173,8 @@ The loop gain at 100 kHz is only about 20 dB with the crossover near
 1 MHz, and with the loop open the output follows the supply, because Cc
 holds pg to vout and the ripple appears whole across the pass device's
 Vsg. The feed-forward branch in loden_ea cancels that path. Four MIM units
-Cx (about 7.4 pF, bottom plate on vdd) feed a node held by a local loop,
+Cx (about 7.1 pF, bottom plate on vdd, with 0.33 pF more at the edges of
+the drawn array) feed a node held by a local loop,
 and a common-gate device (MCG) carries their current into pg. Cx is sized
 so that pg follows the supply by 1 + r, where r = gds/gm of the pass
 device at 5 mA (0.17 at tt, 0.36 at fs_hot), with Cx in proportion to Cc
@@ -187,15 +188,15 @@ each corner is listed below.
 ================  ======  =======  ======  ======  ======
 Rejection (dB)    tt      ss_cold  ss_hot  ff_hot  fs_hot
 ================  ======  =======  ======  ======  ======
-10 kHz            53.1    55.6     54.7    52.4    51.7
-100 kHz           34.4    36.3     45.6    35.1    63.5
-1 MHz             -0.3    -0.2     -1.2    1.0     -1.4
+10 kHz            54.3    57.0     54.4    53.4    50.7
+100 kHz           36.5    38.6     51.6    37.5    41.9
+1 MHz             0.6     0.6      -0.4    2.0     -0.7
 ================  ======  =======  ======  ======  ======
 
 Without the branch (commit bd79f96) the same testbench gave 32.7 to
 40.8 dB at 10 kHz, 13.0 to 20.9 dB at 100 kHz and 0.2 to 2.8 dB at
 1 MHz. Near 1 MHz the branch's own pole lets the injected current lag,
-which costs 1.1 to 3.0 dB there.
+which costs up to 2.2 dB there.
 
 The trim logic is judged on its own. Its self-checking testbench made 129
 checks on the RTL and on the gate netlist with no failure, the reset test
@@ -209,12 +210,12 @@ slack and no routing violation (section 9).
 The noise is dominated by the flicker and thermal noise of the input pair.
 The breakdown below comes from tools/noise_budget.tcl after the noise
 testbench at tt and 1 mA, run as ``signoff sim signoff/loden.toml noise
---corner tt,fs_hot --schematic`` on commit c0f25e3, because the extracted
+--corner tt,fs_hot --schematic`` on commit 6b4edbc, because the extracted
 amplifier's devices carry new names and cannot be told apart by group.
-The total is 18.22 uVrms at the output, 11.72 uVrms at the reference input
+The total is 18.22 uVrms at the output, 11.71 uVrms at the reference input
 with a closed-loop gain of 1.555. Each share is given as the resistance
 at the reference input whose thermal noise over the same band gives the
-same power. The whole amounts to 82.8 kohm.
+same power. The whole amounts to 82.7 kohm.
 
 ==================================================  ===========  =====================
 Contributor                                         Share        Equivalent resistance
@@ -223,19 +224,18 @@ Input pair M1, M2                                   70.4%        58.3 kohm
 Divider, its tap switches and the 1 kohm reference  14.7%        12.2 kohm
 Second stage, mirror and servo                      10.2%        8.41 kohm
 Load resistors RL1, RL2                             2.6%         2.18 kohm
-Supply feed-forward branch                          1.9%         1.60 kohm
-Bias reference and trim logic                       0.2%         168 ohm
-Pass device and the rest                            under 0.01%  3.5 ohm
+Supply feed-forward branch                          1.9%         1.56 kohm
+Bias reference and trim logic                       0.2%         159 ohm
+Pass device and the rest                            0.01%        5.2 ohm
 ==================================================  ===========  =====================
 
 The feed-forward branch adds noise in two ways. Its sinks put their
 current noise into pg, and the voltage noise of the node that holds Cx
 drives a current s·Cx·v into pg, which rises with frequency. The sinks
 share their gate with a reference diode whose own noise cancels at pg,
-and the branch takes 3.7% of the power at fs_hot (24.87 uVrms in the same
-run). With the amplifier extracted, the run of commit c0f25e3 gives
-18.22 uVrms at tt and 24.88 uVrms at fs_hot, where the amplifier holds
-88.6% and the divider 11.1% of the power. res_high_po has thermal noise
+and the branch takes 3.6% of the power at fs_hot (24.85 uVrms in the same
+run). With the amplifier extracted, the run of commit 6b4edbc gives
+18.21 uVrms at tt and 24.85 uVrms at fs_hot. res_high_po has thermal noise
 and no flicker noise in the kit's model.
 
 7. Trim
@@ -291,7 +291,7 @@ The model bench (model/model_bench.tcl) runs the block testbenches under
 benches/model at each corner, writes the parameters, runs the model in
 Icarus under a 10 mV, 10 kHz supply tone at 5 mA, and compares it with the
 transistor regulator under the same tone. The parameters at tt in the run
-of commit c0f25e3 are given below.
+of commit 6b4edbc are given below.
 
 =============  ==========  =====  =====================================================
 Parameter      Value       Unit   Testbench
@@ -299,15 +299,15 @@ Parameter      Value       Unit   Testbench
 gm_ea_s        59.9        uS     amplifier, fb to pg, at the 5 mA operating point
 pole_ea_hz     6.19        MHz    amplifier, 45 degrees of transconductance lag
 go_ea_s        47.2        nS     amplifier, output conductance at pg
-c_ea_f         46.9        fF     amplifier, output capacitance at pg
+c_ea_f         47.0        fF     amplifier, output capacitance at pg
 gsup_ea_s      0.45        nS     amplifier and bias, supply to pg current
 source_ea_a    1.71        uA     amplifier, full steer into pg
 sink_ea_a      1.98        uA     amplifier, full steer out of pg
 knee_source    4.15               amplifier, DC sweep of fb
 knee_sink      4.01               amplifier, DC sweep of fb
 t_enable_s     0.48        us     amplifier and bias, enable to half the pull-down
-c_inj_f        7.71        pF     feed-forward, supply to pg current at 10 kHz
-pole_inj_hz    1.53        MHz    feed-forward, 3 dB below s·Cx
+c_inj_f        7.46        pF     feed-forward, supply to pg current at 10 kHz
+pole_inj_hz    1.57        MHz    feed-forward, 3 dB below s·Cx
 gm_p_s         26.8        mS     pass device at 5.03 mA, Vsg 1.067 V
 gds_p_s        4.58        mS     pass device at Vsd 0.40 V
 n_pass         2.05               pass device, gm at 50 uA plus the divider
@@ -315,7 +315,7 @@ cgs_p_f        318         fF     pass device, gate charge against the source
 cgd_p_f        7.8         fF     pass device, gate charge against the drain
 cdg_p_f        112         fF     pass device, drain charge against the gate
 cc_f           5.64        pF     compensation
-rz_ohm         2.00        kohm   compensation
+rz_ohm         3.45        kohm   compensation
 ratio_code0    0.6428             divider, sel8
 ratio_step     0.001949           divider, mean step a code
 r_divider_ohm  47.0        kohm   divider

@@ -329,8 +329,8 @@ corners and crossings.
   at 100 kHz at ff_hot_high_rc was 29.6 dB. Extraction adds 336 fF from inj
   to vdd at the edges of the Cx array, which moves the cancellation
   towards the fs_hot end (63.5 dB there, 34.4 dB at tt).
-* Rz from 2 to 4 kohm and the Cx units from 30.2 to 29.7 um: with the
-  extracted amplifier the margin at ss_cold_low_rc is 51.8 degrees and the
-  rejection at 100 kHz at ff_hot_high_rc 31.8 dB, at tt 36.4 dB (scratch
-  runs on the extracted netlist with the sizes edited). Kept, and rerun in
-  ``make crossings``.
+* Rz from 2.0 to 3.45 kohm (two segments of 6.28 um) and the Cx units
+  from 30.2 to 29.7 um: with the extracted amplifier the margin at
+  ss_cold_low_rc is 51.8 degrees and the rejection at 100 kHz at
+  ff_hot_high_rc 31.8 dB, at tt 36.4 dB (scratch runs on the extracted
+  netlist with the sizes edited). Kept, and rerun in ``make crossings``.

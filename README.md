@@ -49,7 +49,7 @@ The blocks are listed below.
 | loden_bias | cells/loden_bias.sch, layout/loden_bias.tcl | Beta-multiplier reference, 1 uA units, start-up sensed by a diode-type device, enable |
 | loden_ea | cells/loden_ea.sch, layout/loden_ea.tcl | Resistor-loaded pair, M6/M8 second stage with 70 kohm source resistors, NMOS mirror with 250 kohm source resistors, common-mode tail servo, supply feed-forward into pg, pg pull-up while disabled |
 | loden_pass | cells/loden_pass.sch | pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers |
-| loden_comp | cells/loden_comp.sch | Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 2 kohm (res_high_po) |
+| loden_comp | cells/loden_comp.sch | Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 3.45 kohm (res_high_po) |
 | loden_div | cells/loden_div.sch | 47 kohm res_high_po divider, 16 taps, transmission gates to fb |
 | loden_trim | rtl/loden_trim.sv | Tap decoder and enable buffer, synthesised onto sky130_fd_sc_hd and simulated as transistors |
 | loden_core, loden | netlist/loden.spice | Top level with estimated wires between blocks |
@@ -61,7 +61,7 @@ and code +7 selects sel15 nearest vss.
 ## 2. Results
 
 The table gives the worst value of every locked row at each of the five
-corners, from `signoff run signoff/loden.toml` on commit c0f25e3, which
+corners, from `signoff run signoff/loden.toml` on commit 6b4edbc, which
 ended SIGNOFF PASS with all 38 rows met and its three planted faults
 caught. The amplifier (loden_ea) and the bias reference (loden_bias) are
 simulated from their extracted layouts with wiring capacitance. The
@@ -74,30 +74,30 @@ figures as least, typical and greatest values.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 | uVrms | 18.2 | 14.7 | 22.1 | 21.5 | 24.9 |
-| Output noise, stretch | at most 25 | uVrms | 18.2 | 14.7 | 22.1 | 21.5 | 24.9 |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 45 | uVrms | 18.2 | 14.7 | 22.0 | 21.4 | 24.9 |
+| Output noise, stretch | at most 25 | uVrms | 18.2 | 14.7 | 22.0 | 21.4 | 24.9 |
 | Dropout at 5 mA | at most 250 | mV | 105.4 | 116.7 | 115.6 | 96.7 | 97.2 |
-| Phase margin, 50 uA to 5 mA | at least 45 | deg | 59.9 | 58.8 | 61.2 | 61.7 | 69.5 |
-| Supply rejection, 10 kHz, 5 mA | at least 30 | dB | 53.1 | 55.6 | 54.7 | 52.4 | 51.7 |
-| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 | dB | 34.4 | 36.3 | 45.6 | 35.1 | 63.5 |
-| Load step undershoot | at most 250 | mV | 51.3 | 43.6 | 74.1 | 59.0 | 93.5 |
-| Load step overshoot | at most 250 | mV | 73.4 | 67.4 | 112.2 | 81.1 | 138.0 |
-| Load step settling to 1% | at most 10 | us | 1.31 | 1.38 | 1.56 | 1.30 | 1.80 |
-| Start-up to 1% | at most 20 | us | 8.03 | 13.6 | 9.36 | 4.83 | 8.11 |
+| Phase margin, 50 uA to 5 mA | at least 45 | deg | 62.3 | 62.3 | 63.7 | 63.4 | 71.3 |
+| Supply rejection, 10 kHz, 5 mA | at least 30 | dB | 54.3 | 57.0 | 54.4 | 53.4 | 50.7 |
+| Supply rejection, 100 kHz, 5 mA, stretch | at least 28 | dB | 36.5 | 38.6 | 51.6 | 37.5 | 41.9 |
+| Load step undershoot | at most 250 | mV | 50.3 | 42.6 | 72.7 | 58.1 | 92.4 |
+| Load step overshoot | at most 250 | mV | 72.9 | 66.7 | 111.1 | 80.6 | 136.9 |
+| Load step settling to 1% | at most 10 | us | 1.31 | 1.38 | 1.56 | 1.31 | 1.81 |
+| Start-up to 1% | at most 20 | us | 8.07 | 13.6 | 9.42 | 4.88 | 8.21 |
 | Reference start to 90% | at most 20 | us | 0.541 | 0.585 | 0.797 | 0.482 | 0.695 |
 | Quiescent current, no load | at most 120 | uA | 48.4 |  |  |  |  |
 | Output at 1 mA, typical | 1.386 to 1.414 | V | 1.4002 |  |  |  |  |
 | Output at 50 uA, 1 mA, 5 mA | 1.379 to 1.421 | V | 1.3999 to 1.4004 | 1.3996 to 1.3999 | 1.3997 to 1.4004 | 1.4004 to 1.4021 | 1.3998 to 1.4012 |
-| Model against transistors, rejection at 10 kHz | at most 3 | dB | 0.469 |  |  |  |  |
+| Model against transistors, rejection at 10 kHz | at most 3 | dB | 0.519 |  |  |  |  |
 | Trim logic bench, failed checks | at most 0 |  | 0 |  |  |  |  |
 | Trim logic reset test, unknown outputs | at most 0 |  | 0 |  |  |  |  |
 | Flow setup slack, slow and fast | at least 0 | ns | 9.819 |  |  |  |  |
 | Flow hold slack, slow and fast | at least 0 | ns | 8.430 |  |  |  |  |
 | Flow detailed-route violations | at most 0 |  | 0 |  |  |  |  |
 
-The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3921
-to 1.4083 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
-stretch rows hold at every corner, 24.88 uVrms of noise and 34.4 dB at
+The output at 1 mA with 20 fixed-seed mismatch samples at tt spans 1.3924
+to 1.4073 V (mean plus and minus three sigma, limit 1.372 to 1.428 V). The
+stretch rows hold at every corner, 24.85 uVrms of noise and 36.5 dB at
 100 kHz at worst.
 
 The feed-forward branch drives pg with s·Cx·v(vdd) through a common-gate
@@ -108,36 +108,36 @@ added in a scratch copy, for the figures without it).
 
 | Frequency | Without, bd79f96 (dB) | With, tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| 10 kHz | 32.7 to 40.8 | 53.1 | 55.6 | 54.7 | 52.4 | 51.7 |
-| 100 kHz | 13.0 to 20.9 | 34.4 | 36.3 | 45.6 | 35.1 | 63.5 |
-| 1 MHz | 0.2 to 2.8 | -0.3 | -0.2 | -1.2 | 1.0 | -1.4 |
+| 10 kHz | 32.7 to 40.8 | 54.3 | 57.0 | 54.4 | 53.4 | 50.7 |
+| 100 kHz | 13.0 to 20.9 | 36.5 | 38.6 | 51.6 | 37.5 | 41.9 |
+| 1 MHz | 0.2 to 2.8 | 0.6 | 0.6 | -0.4 | 2.0 | -0.7 |
 
 Above the loop's crossover the rejection falls to about 0 dB with or
-without the branch. Near 1 MHz the branch's own pole (1.1 to 1.9 MHz,
-model bench) lets the injected current lag, so the rejection there is 1.1
-to 3.0 dB lower than without it, and the supply reaches the output with
-at most 1.4 dB of gain. The branch adds 2.7 uA of quiescent current,
-0.44 uVrms of output noise at fs_hot (3.7% of the power) and at most
+without the branch. Near 1 MHz the branch's own pole (1.2 to 2.0 MHz,
+model bench) lets the injected current lag, so the rejection there is up
+to 2.2 dB lower than without it, and the supply reaches the output with
+at most 0.7 dB of gain. The branch adds 2.7 uA of quiescent current,
+0.41 uVrms of output noise at fs_hot (3.6% of the power) and at most
 0.3 mV of output offset at the corners (regulation testbench, this run
 against bd79f96's).
 
 The project rows of the same run are all met at every corner: rejection
 of at least 45 dB at 10 kHz and 28 dB at 100 kHz, trim range of +2.15%
 and -2.34% at worst with steps of at most 0.313%, the same range from the
-model, the model within 0.71 dB of the transistors at 10 kHz at every
+model, the model within 0.80 dB of the transistors at 10 kHz at every
 corner, servo phase margin of at least 75.6 degrees, start-up injector
 current below 0.0004% of the reference current, output below 12 mV while
 disabled at 1 mA, start-up judged against the enabled operating point,
 and start-up after each enable at three loads with 10 mismatch samples
-(8.81 us at worst).
+(8.40 us at worst).
 
 The real-number model (model/loden.sv) takes its parameters from block
 testbenches at each corner (model/model_bench.tcl), now with the pass
 device's slope factor fitted at a light-load point, a fitted large-signal
 curve for the amplifier, and the feed-forward as a supply-to-pg current
 through its own pole. Under a 10 mV, 10 kHz supply tone at 5 mA its
-rejection was within 0.71 dB of the transistors' at all five corners of
-the same run (53.57 against 53.10 dB at tt, 52.16 against 51.70 dB at
+rejection was within 0.80 dB of the transistors' at all five corners of
+the same run (54.83 against 54.31 dB at tt, 50.95 against 50.72 dB at
 fs_hot). `make model-runs` writes doc/model_runs.rst, which names the
 commit it ran on.
 
@@ -155,7 +155,7 @@ and the hold slack at the fast one.
 The drawn blocks are signed off in their own configurations, both of which
 end SIGNOFF PASS with zero DRC errors and an LVS match. The figures below
 come from the extracted layouts, in `signoff run signoff/loden_ea.toml`
-and `signoff run signoff/loden_bias.toml` on commit c0f25e3.
+and `signoff run signoff/loden_bias.toml` on commit 6b4edbc.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
@@ -172,18 +172,19 @@ M9 and M10 under M8 and M6. The cell is larger than the 7,000 um² aimed at
 (its devices with their rings take about 6,500 um²), and out1 and out2 each
 run about 37 um on metal3 against the aim of 10 um, because the PMOS and
 NMOS rows stand between the load and the pair. Extraction puts 0.18 fF
-between out1 and out2 and 336 fF from inj to vdd at the edges of the Cx
-array, which raises the injection by about 4.5%.
+between out1 and out2 and 0.33 pF from inj to vdd at the edges of the Cx
+array, which raises the injection by about 4.5%, so the Cx units are
+drawn 29.7 um square for a ratio to Cc that the extracted runs centre.
 
 The noise budget (tools/noise_budget.tcl, run after the noise testbench)
 groups the devices of the extracted amplifier together, because extraction
 numbers them afresh, so the split below comes from the schematic. `signoff
 sim signoff/loden.toml noise --corner tt,fs_hot --schematic` on commit
-c0f25e3 splits the 18.22 uVrms at tt as follows: input pair 70.4%, divider
+6b4edbc splits the 18.22 uVrms at tt as follows: input pair 70.4%, divider
 with its switches and the 1 kohm reference resistor 14.7%, second stage
 and servo 10.2%, load resistors 2.6%, feed-forward branch 1.9%, bias and
-trim logic 0.2%, pass device and the rest under 0.01%. At fs_hot
-(24.87 uVrms) the feed-forward branch takes 3.7%. The kit's res_high_po
+trim logic 0.2%, pass device and the rest 0.01%. At fs_hot (24.85 uVrms)
+the feed-forward branch takes 3.6%. The kit's res_high_po
 model has thermal noise and no flicker noise.
 
 ## 3. Open items
