@@ -187,7 +187,7 @@ margin is 46.9 degrees (ss_cold_low_rc).
        36 dB, because the crossover there follows the smaller drop, the
        high resistors and the high capacitor together. The crossover
        spread itself remains, but the supply feed-forward (section 3)
-       now gives 51.7 dB at fs_hot, so the 36 dB aim is met.
+       now gives 50.7 dB at fs_hot, so the 36 dB aim is met.
      - rows psrr_10k, psrr_10k_cancel and phase_margin at every corner;
        doc/crossings.rst
    * - F4
@@ -207,7 +207,7 @@ margin is 46.9 degrees (ss_cold_low_rc).
        supply.
      - minor
      - Fixed by the supply feed-forward into pg (section 3). The
-       rejection at 100 kHz is now 34.4 dB at worst over the five
+       rejection at 100 kHz is now 36.5 dB at worst over the five
        corners, where it was 13.0 dB.
      - rows psrr_100k (stretch) and psrr_100k_held
    * - F6
@@ -226,7 +226,7 @@ The plan for the supply feed-forward was read by a reviewer who had no
 part in it, against the specification and the landed design's results.
 Each fault below was fixed in the plan before the branch was designed,
 and no limit was eased. Figures come from ``signoff run
-signoff/loden.toml`` on commit c0f25e3 (amplifier and bias extracted)
+signoff/loden.toml`` on commit 6b4edbc (amplifier and bias extracted)
 unless a row names another run.
 
 .. list-table::
@@ -247,7 +247,7 @@ unless a row names another run.
      - serious
      - The sinks run at 0.3 uA with 0.15 V across their resistors, the
        injection node is held by a local loop, and the clamp MK empties
-       Cx after a fast supply rise. Output noise at fs_hot is 24.88 uVrms
+       Cx after a fast supply rise. Output noise at fs_hot is 24.85 uVrms
        against 24.44 before the branch.
      - rows noise and noise_stretch at every corner; supply ramp of 100,
        10 and 2 us with enable high, row ramp_settling in doc/crossings.rst
@@ -272,8 +272,8 @@ unless a row names another run.
      - serious
      - Project row psrr_10k_cancel holds 45 dB at 10 kHz at every corner,
        and the fault points at it. With the fault the rejection falls to
-       32.1 to 41.6 dB and signoff reports the fault caught. The model's
-       rejection falls with it, from 53.6 to 40.7 dB at tt (``signoff
+       31.9 to 41.2 dB and signoff reports the fault caught. The model's
+       rejection falls with it, from 54.8 to 40.3 dB at tt (``signoff
        sim signoff/loden.toml model --corner tt`` on a patched copy).
      - fault miller_multiplier on row psrr_10k_cancel
    * - T5
@@ -282,7 +282,7 @@ unless a row names another run.
      - minor
      - Cx is sized for k = 1 + r between tt and fs_hot. The branch's DC
        current is taken from both sides of the mirror by matched sinks,
-       which moves the output by at most 0.24 mV at the corners.
+       which moves the output by at most 0.3 mV at the corners.
      - rows vout and vout_mismatch
 
 4. Review of the feed-forward branch
@@ -330,7 +330,7 @@ degrees of margin everywhere. Its findings are listed below.
      - serious
      - The model injects s·Cx·v(vdd) into pg through its own pole, with
        both taken from benches/model/injection.sp at each corner. The
-       model is within 0.71 dB of the transistors at every corner.
+       model is within 0.80 dB of the transistors at every corner.
      - rows model_psrr and model_psrr_corners
    * - U4
      - Recovering from dropout (supply 1.8 to 1.5 V and back, 1 us edges,
@@ -359,6 +359,9 @@ degrees of margin everywhere. Its findings are listed below.
      - minor
      - Not fixed. A larger RZG left that figure within 0.1 dB, because the
        shortfall there comes from the centring of Cx at 1.95 V, not from
-       the pole. The 28 dB row holds.
+       the pole. With Cx re-centred for the extracted layout it is
+       29.3 dB there (scratch run on the extracted netlist), and that
+       combination is outside the crossings that doc/crossings.rst runs.
+       The 28 dB row holds.
      - row psrr_100k_held
 
