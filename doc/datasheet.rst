@@ -334,9 +334,13 @@ Transistors (dB)        53.10   55.62    54.67   52.39   51.70
 Records too long for CI run on the model with ``make model-runs`` and are
 kept in doc/model_runs.rst, which names its commit and gives the model's
 rejection from 100 Hz to 10 MHz, the load step and the start-up next to
-the transistors'. The slope factor fitted at light load leaves gm_p 9 to
-13% low between 0.5 and 2 mA, so the model's load step from 0.5 to 5 mA
-overshoots more than the transistors do (design notes, note 22).
+the transistors'. On commit a1d38b9 the model's rejection stayed within
+1.6 dB of the transistors' up to 100 kHz, but read 9.0 dB high at 1 MHz,
+where the branch's current has a second-order response that the model's
+single pole does not follow. The slope factor fitted at light load leaves
+gm_p 9 to 13% low between 0.5 and 2 mA, so the model's load step from 0.5
+to 5 mA overshot 88.5 mV against 72.9 mV from the transistors (design
+notes, note 22), and its start-up at 5 mA took 7.76 us against 8.07 us.
 
 9. Trim logic
 =============
