@@ -224,8 +224,10 @@ into build/layout/, `make layout-png` the layout pictures in doc/, and
 corners and writes doc/crossings.rst. `make logic` runs the trim logic's
 testbenches in Icarus, and `make flow` the OpenROAD flow on the trim logic
 in build/flow. `make model-runs` runs the long records of the model and
-writes doc/model_runs.rst, and `make plots` draws the datasheet's curves
-with gnuplot (it installs gnuplot-nox). While designing, one testbench
+writes doc/model_runs.rst (`SCHEMATIC=1` takes the drawn blocks from their
+schematics), and `make plots` draws the datasheet's curves with gnuplot (it
+installs gnuplot-nox), the rejection curve beside that of commit bd79f96,
+which it builds in a git worktree under build/plots. While designing, one testbench
 runs at one corner with `signoff sim signoff/loden.toml BENCH --corner tt`.
 
 ## 5. Files
