@@ -220,6 +220,13 @@ proc drop {name k y from {r 0}} {
     return $x
 }
 
+# The same, landing on metal1 at the track
+proc land {name k y from {r 0}} {
+    set x [drop $name $k $y $from $r]
+    via1 $x $y h
+    return $x
+}
+
 # ----------------------------------------------------------------------------
 # Top cell
 # ----------------------------------------------------------------------------
@@ -621,29 +628,23 @@ hwire metal1 $rows(pbias) $link_x(pbias) [gx m16 0]
 
 # servo: M15, M16 and M14 drains
 foreach name {m15 m16} {
-    drop $name 1 $rows(servo) -0.5
-    via1 [sx $name 1] $rows(servo) h
+    land $name 1 $rows(servo) -0.5
 }
-drop m14 1 $rows(servo) 0.5
-via1 [sx m14 1] $rows(servo) h
+land m14 1 $rows(servo) 0.5
 hwire metal1 $rows(servo) $link_x(servo) [sx m16 1]
 
 # pg: M6 and MEN1 drains, M10 drain
-drop m6 1 $rows(pg) -0.5
+land m6 1 $rows(pg) -0.5
 vwire metal2 [sx m6 1] $rows(pg) [expr {$nmos_y + 1.5}]
 via1 [sx m6 1] [expr {$nmos_y + 1.5}]
-via1 [sx m6 1] $rows(pg) h
-drop men1 0 $rows(pg) -0.5
-via1 [sx men1 0] $rows(pg) h
+land men1 0 $rows(pg) -0.5
 hwire metal1 $rows(pg) $link_x(pg) [sx men1 0]
 
 # ns: M11 and M12 drains, M13 drain and the gates of M13 and M14
 foreach name {m11 m12} {
-    drop $name 1 $rows(ns) -0.5
-    via1 [sx $name 1] $rows(ns) h
+    land $name 1 $rows(ns) -0.5
 }
-drop m13 1 $rows(ns) 0.5
-via1 [sx m13 1] $rows(ns) h
+land m13 1 $rows(ns) 0.5
 foreach name {m13 m14} {
     via1 [gx $name 0] [bar $name 1] h
     vwire metal2 [gx $name 0] [bar $name 1] $rows(ns)
