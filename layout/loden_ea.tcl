@@ -312,6 +312,13 @@ proc end_track {x track} {
     via1 $x $track
 }
 
+# two near ends down to one track at y, joined along it
+proc end_bridge {x1 x2 y} {
+    end_track $x1 $y
+    end_track $x2 $y
+    hwire metal2 $y $x1 $x2
+}
+
 set dummies 0
 set dummy_list {}
 
@@ -370,27 +377,19 @@ end_track [eb rzg] [ch 0]
 
 # RSX and RSN
 end_vss [ea rsx1]
-end_track [eb rsx1] [ch 0]
-end_track [ea rsx2] [ch 0]
-hwire metal2 [ch 0] [eb rsx1] [ea rsx2]
+end_bridge [eb rsx1] [ea rsx2] [ch 0]
 end_join [eb rsx2] [ea rsx3]
-end_track [eb rsx3] [ch 0]
-end_track [ea rsx4] [ch 0]
-hwire metal2 [ch 0] [eb rsx3] [ea rsx4]
+end_bridge [eb rsx3] [ea rsx4] [ch 0]
 end_track [eb rsx4] [ch 5]
 end_vss [ea rsn1]
 end_join [eb rsn1] [ea rsn2]
-end_track [eb rsn2] [ch 1]
-end_track [ea rsn3] [ch 1]
-hwire metal2 [ch 1] [eb rsn2] [ea rsn3]
+end_bridge [eb rsn2] [ea rsn3] [ch 1]
 end_join [eb rsn3] [ea rsn4]
 end_track [eb rsn4] [ch 5]
 
 # RS9 and RS10
 end_vss [ea rs9a]
-end_track [eb rs9a] [ch 0]
-end_track [ea rs9b] [ch 0]
-hwire metal2 [ch 0] [eb rs9a] [ea rs9b]
+end_bridge [eb rs9a] [ea rs9b] [ch 0]
 end_track [eb rs9b] [ch 5]
 end_vss [ea rs10a]
 end_join [eb rs10a] [ea rs10b]
