@@ -7,7 +7,7 @@ PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD    := build
 
-LEAVES   := loden_bias loden_ea loden_pass loden_comp loden_div
+LEAVES   := loden_bias loden_ea loden_refbuf loden_pass loden_comp loden_div
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(LEAVES)) $(BUILD)/loden_trim.spice
 
 .PHONY: all netlists setup test unit signoff blocks crossings logic flow model-runs plots layout layout-png clean

@@ -5,8 +5,9 @@
 * supply from the corner
 vsupply vdd 0 {vdd}
 
-* noiseless 0.9 V reference through 1 kohm, whose noise counts
-vref ref_src 0 dc 0.9
+* Noiseless 0.9 V reference through 1 kohm, whose noise counts. The flat
+* waveform lets a testbench alter it.
+vref ref_src 0 dc 0.9 pwl(0 0.9 1 0.9)
 rref ref_src vref 1k
 
 * trim code 0000

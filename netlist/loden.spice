@@ -19,8 +19,11 @@ xtrim vdd vss en trim0 trim1 trim2 trim3 en_buf en_b
 * bias reference
 xbias vdd vss en_b pbias nbias loden_bias
 
+* reference noise filter; ref_f drives the pair's gate
+xref vdd vss en_b pbias vref fb_gate ref_f loden_refbuf
+
 * error amplifier
-xea vdd vss en_buf en_b vref fb_gate pbias nbias pg servo tail loden_ea
+xea vdd vss en_buf en_b ref_f fb_gate pbias nbias pg servo tail loden_ea
 
 * pass device and compensation
 xpass vdd pg vout loden_pass
@@ -39,6 +42,7 @@ cw_fb_gate fb_gate vss 4f
 cw_pbias   pbias   vss 8f
 cw_nbias   nbias   vss 5f
 cw_vref    vref    vss 4f
+cw_ref_f   ref_f   vss 4f
 cw_tail    tail    vss 3f
 
 .ends loden_core

@@ -86,6 +86,15 @@ test groups-feed-forward {the feed-forward branch is its own group, apart from t
          [noise_budget::group_of x1.xcore.xbias.xm3] [noise_budget::group_of x1.xcore.xbias.x12]
 } -result {feed_forward feed_forward feed_forward second_stage_servo bias_and_trim bias_and_trim}
 
+test groups-reference-filter {the reference filter and the bench's noisy reference are one group, the 1 kohm stays with the divider} -body {
+    list [noise_budget::group_of x1.xcore.xref.xmr1] [noise_budget::group_of x1.xcore.xref.x7] \
+         [noise_budget::group_of rnoise_ref] [noise_budget::group_of rref]
+} -result {reference_filter reference_filter reference_filter divider}
+
+test report-group-noise {each group's output noise is printed in uVrms: 4e-10 V^2 is 20 uVrms} -body {
+    noise_budget::report [noise_budget::budget [case unequal_large_first.txt] 300.0]
+} -match glob -output {*vn_divider_uvrms = 20.0000*}
+
 test groups-divider {the divider and the reference resistor share one group} -body {
     set result [noise_budget::budget [case unequal_large_first.txt] 300.0]
     format %.3e [dict get $result groups divider]

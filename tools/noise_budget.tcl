@@ -18,6 +18,7 @@ namespace eval noise_budget {
         feed_forward        {*xea.xcx* *xea.xmcg *xea.xmrg* *xea.xmlv* *xea.xrzg *xea.xmcz
                              *xea.xms[xnr]* *xea.xrs[xnr] *xea.xmoff*}
         second_stage_servo  {*xea.*}
+        reference_filter    {*xref.* rnoise_ref*}
         divider             {*xdiv.* rref*}
         bias_and_trim       {*xbias.* *xtrim.*}
         pass_and_rest       {*}
@@ -230,6 +231,7 @@ proc noise_budget::report {result} {
     dict for {group power} [dict get $result groups] {
         set input [refer_to_input $power $gain]
         puts [format "share_%s_pct = %.2f" $group [expr {100.0 * $power / $total}]]
+        puts [format "vn_%s_uvrms = %.4f" $group [expr {sqrt($power) * 1e6}]]
         puts [format "req_%s_ohm = %.1f" $group [equivalent_resistance $input $kelvin $band]]
     }
 
