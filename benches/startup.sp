@@ -55,7 +55,7 @@ while index < 3
   set iref_goal = $&iref_target
   destroy all
 
-  save v(vout) v(x1.xcore.xbias.rb) i(vprobe_ref) i(vprobe_inj)
+  save v(vout) v(x1.xcore.xbias.rb) i(vprobe_ref) i(vprobe_inj) v(x1.xcore.xref.byp_b) v(vdd)
   tran 5n 60u
   let vout_target = $vout_goal
   let iref_target = $iref_goal
@@ -122,6 +122,14 @@ while index < 3
   echo "reference_error_pct = $&reference_error_pct"
   echo "injector_na = $&injector_na"
   echo "injector_pct = $&injector_pct"
+
+  * The reference filter's bypass must have opened once the loop regulates:
+  * its gate sits at vdd.
+  let bypass_gate = v(x1.xcore.xref.byp_b) - v(vdd)
+  meas tran bypass_end avg bypass_gate from=28u to=30u
+  echo "bypass_gate_v = $&bypass_end"
+  meas tran bypass_again avg bypass_gate from=58u to=60u
+  echo "bypass_gate_v = $&bypass_again"
   destroy all
 
   let index = index + 1

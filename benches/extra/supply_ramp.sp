@@ -21,6 +21,10 @@ rload vout 0 1.4k
 
 x1 vdd 0 vref vout en trim0 trim1 trim2 trim3 loden
 
+* After a power-up the reference filter holds no charge. An operating point
+* would charge it through R_nr, so both of its nodes start at 0 V.
+.ic v(x1.xcore.ref_f)=0 v(x1.xcore.xref.ref_c)=0
+
 .control
 set num_threads=1
 save v(vout)
