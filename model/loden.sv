@@ -2,7 +2,8 @@
 // loden.sv  real-number model of the Loden regulator
 // ----------------------------------------------------------------------------
 // The load current is an input (iload), because a real-valued vout cannot
-// carry the load's current back to the regulator.
+// carry the load's current back to the regulator. The amplifier compares the
+// divided output with the filtered reference ref_f, not with the pin.
 
 `timescale 1ns / 1ps
 
@@ -42,6 +43,15 @@ module loden #(
   parameter real cdb_p_f       = -7e-15,     // drain charge against the source
   parameter real n_pass        = 2.0,
   parameter real temp_c        = 27.0,
+
+  // reference filter and its bypass, R_nr as simulated (gmin-limited)
+  parameter real r_nr_ohm      = 247e9,
+  parameter real c_nr_f        = 88e-12,     // all of ref_f against AC ground
+  parameter real c_ref_sup_f   = 11e-15,     // of which from the supply
+  parameter real r_switch_ohm  = 3.1e3,
+  parameter real window_close_v = 4.8e-3,    // |vref - ref_f| that closes the bypass
+  parameter real window_open_v = 3.2e-3,     // and that a closed one must fall inside
+  parameter real regulation_v  = 30e-3,      // fb below ref_f that keeps it closed
 
   // compensation
   parameter real cc_f          = 5.28e-12,
@@ -162,6 +172,8 @@ module loden #(
 
   real pg_v;           // pass gate
   real out_v;          // output, against vss
+  real ref_v;          // filtered reference ref_f, against vss
+  logic bypass;        // switch across R_nr closed
   real cc_v;           // across Cc, Rz side to vout
   real gm_current_a;   // amplifier current behind its second pole
   real inj_a;          // feed-forward current behind its pole
@@ -172,6 +184,8 @@ module loden #(
   initial begin
     pg_v         = 0.0;
     out_v        = 0.0;
+    ref_v        = 0.0;
+    bypass       = 1'b1;
     cc_v         = 0.0;
     gm_current_a = 0.0;
     inj_a        = 0.0;
@@ -201,11 +215,29 @@ module loden #(
     real det;
     real d1, d2, d3;
     real ratio;
+    real window_v;
+    real filter_ohm;
 
     supply_v = vdd - vss;
 
     // trim code is two's complement, and the output rises with it
     ratio = ratio_code0 - $itor($signed(trim)) * ratio_step;
+
+    // Reference filter. The bypass is closed while disabled, while the pin
+    // and ref_f differ by more than the window, whose edge moves in with
+    // the bypass closed, and while fb is more than regulation_v below ref_f.
+    // C_nr charges from the pin through R_nr, and through the switch too
+    // while the bypass is closed, and takes the supply's share of charge.
+    // The window's own copy of ref_f, behind a small switch and its own
+    // capacitor, is left out, so the bypass lets go right at the window's
+    // inner edge. After a late reference at tt the transistors let go about
+    // 2 us later, with ref_f 0.26 mV from the pin against the model's 3.2 mV.
+    window_v   = bypass ? window_open_v : window_close_v;
+    bypass     = !en || $abs(vref - vss - ref_v) > window_v
+                 || ratio * out_v < ref_v - regulation_v;
+    filter_ohm = bypass ? 1.0 / (1.0 / r_nr_ohm + 1.0 / r_switch_ohm) : r_nr_ohm;
+    ref_v      = ref_v + c_ref_sup_f / c_nr_f * (supply_v - vdd_last_v)
+                 + (1.0 - $exp(-step_s / (filter_ohm * c_nr_f))) * (vref - vss - ref_v);
 
     // enable delay, output held low while disabled
     if (!en) begin
@@ -225,7 +257,7 @@ module loden #(
     end else begin
 
       // error amplifier: transconductance behind its second pole
-      error_v      = ratio * out_v - (vref - vss) - offset_ea_v;
+      error_v      = ratio * out_v - ref_v - offset_ea_v;
       gm_current_a = gm_current_a + (1.0 - $exp(-2.0 * pi * pole_ea_hz * step_s))
                                     * (gm_ea_s * error_v - gm_current_a);
       drive_a      = gm_current_a + gsup_ea_s * (supply_v - vdd_ea_v)

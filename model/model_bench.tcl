@@ -74,7 +74,7 @@ proc read_file {path} {
 
 cd $work
 
-set regulator [run_deck regulator {vout_v pg_v fb_v ref_v}]
+set regulator [run_deck regulator {vout_v pg_v fb_v ref_v ref_f_v}]
 set operating_point [dict create \
     vout_op [dict get $regulator vout_v] \
     pg_op   [dict get $regulator pg_v] \
@@ -86,6 +86,14 @@ set amplifier [run_deck amplifier \
     {gm_ea_s pole_ea_hz go_ea_s c_ea_f gsup_ea_s source_current_a sink_current_a pg_min_v} \
     $operating_point]
 set injection [run_deck injection {c_inj_f pole_inj_hz} $operating_point]
+
+# the ramps are read from files, so stale ones must not stand in for them
+foreach file {refbuf_window.txt refbuf_regulation.txt} {
+    file delete -force [file join $work $file]
+}
+set refbuf [run_deck refbuf \
+    {bypass_open_v bypass_closed_v r_nr_ohm c_nr_f c_ref_sup_f r_switch_ohm} \
+    $operating_point]
 set enable [run_deck enable {t_enable_s} $operating_point]
 set compensation [run_deck compensation {rz_ohm cc_f}]
 
@@ -121,6 +129,25 @@ if {[catch {params::slope_factor $thermal [expr {$supply - $vout_op}] \
     fail "pass: $slope"
 }
 
+# the bypass must be open at the operating point and closed with fb at vss,
+# or the figures read from those states are not the ones named
+if {[dict get $refbuf bypass_open_v] < 0.9 * $supply
+    || [dict get $refbuf bypass_closed_v] > 0.1 * $supply} {
+    fail "refbuf: bypass gate [dict get $refbuf bypass_open_v] V open and\
+          [dict get $refbuf bypass_closed_v] V closed, not near the supply and vss"
+}
+if {[catch {
+    set bypass_window [params::window_thresholds \
+        [params::bypass_edges [file join $work refbuf_window.txt] $supply]]
+    set bypass_regulation [params::bypass_thresholds \
+        [params::bypass_edges [file join $work refbuf_regulation.txt] $supply] -1]
+} message]} {
+    fail "refbuf: $message"
+}
+# The regulation comparator has no hysteresis; its two edges on the ramp
+# straddle its threshold by its delay, so the threshold is their mean.
+set regulation_v [expr {0.5 * ([lindex $bypass_regulation 0] + [lindex $bypass_regulation 1])}]
+
 if {[catch {
     lassign [params::read_curve [file join $work amplifier_curve.txt]] errors currents
     set gm [dict get $amplifier gm_ea_s]
@@ -138,13 +165,18 @@ if {[catch {
 # Model parameters
 # ----------------------------------------------------------------------------
 
+# The amplifier's offset is taken against the pin, so that it holds the
+# filter's own drop from leakage through R_nr, which the model's ref_f
+# does not have.
+set offset [expr {[dict get $regulator fb_v] - [dict get $regulator ref_v]}]
+
 set model [dict create \
     gm_ea_s       [dict get $amplifier gm_ea_s] \
     pole_ea_hz    [dict get $amplifier pole_ea_hz] \
     go_ea_s       [dict get $amplifier go_ea_s] \
     c_ea_f        [dict get $amplifier c_ea_f] \
     gsup_ea_s     [dict get $amplifier gsup_ea_s] \
-    offset_ea_v   [expr {[dict get $regulator fb_v] - [dict get $regulator ref_v]}] \
+    offset_ea_v   $offset \
     source_ea_a   [dict get $amplifier source_current_a] \
     sink_ea_a     [dict get $amplifier sink_current_a] \
     knee_source   $knee_source \
@@ -166,6 +198,13 @@ set model [dict create \
     cdb_p_f       [dict get $pass cdb_p_f] \
     n_pass        $slope \
     temp_c        $temp \
+    r_nr_ohm      [dict get $refbuf r_nr_ohm] \
+    c_nr_f        [dict get $refbuf c_nr_f] \
+    c_ref_sup_f   [dict get $refbuf c_ref_sup_f] \
+    r_switch_ohm  [dict get $refbuf r_switch_ohm] \
+    window_close_v [lindex $bypass_window 0] \
+    window_open_v [lindex $bypass_window 1] \
+    regulation_v  $regulation_v \
     cc_f          [dict get $compensation cc_f] \
     rz_ohm        [dict get $compensation rz_ohm] \
     r_divider_ohm [dict get $divider r_divider_ohm] \
@@ -236,3 +275,15 @@ puts "knee_sink = [format %.3f $knee_sink]"
 puts "amplifier_curve_error_na = [format %.1f [expr {1e9 * $curve_error}]]"
 puts "c_inj_pf = [format %.4f [expr {1e12 * [dict get $injection c_inj_f]}]]"
 puts "pole_inj_mhz = [format %.3f [expr {1e-6 * [dict get $injection pole_inj_hz]}]]"
+puts "ref_drop_uv = [format %.2f [expr {1e6 * ([dict get $regulator ref_v] - [dict get $regulator ref_f_v])}]]"
+# R_nr as simulated: ngspice's gmin of 1e-12 S across each of the four
+# junctions on ref caps it near 250 Gohm, far below the pseudo-resistor's
+# own (20 Tohm at tt in a run with gmin at 1e-18 S). The transistor runs
+# that the model is compared with have the same gmin.
+puts "r_nr_gohm = [format %.1f [expr {1e-9 * [dict get $refbuf r_nr_ohm]}]]"
+puts "c_nr_pf = [format %.2f [expr {1e12 * [dict get $refbuf c_nr_f]}]]"
+puts "c_ref_sup_ff = [format %.2f [expr {1e15 * [dict get $refbuf c_ref_sup_f]}]]"
+puts "r_switch_kohm = [format %.3f [expr {1e-3 * [dict get $refbuf r_switch_ohm]}]]"
+puts "window_close_mv = [format %.3f [expr {1e3 * [lindex $bypass_window 0]}]]"
+puts "window_open_mv = [format %.3f [expr {1e3 * [lindex $bypass_window 1]}]]"
+puts "regulation_mv = [format %.2f [expr {1e3 * $regulation_v}]]"

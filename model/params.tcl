@@ -463,6 +463,84 @@ proc params::trim_rule {ratios} {
 }
 
 # ----------------------------------------------------------------------------
+# Reference filter bypass
+# ----------------------------------------------------------------------------
+# The bypass gate byp_b is low while the switch across R_nr is closed. A
+# ramp of the compared difference (the pin against ref, or fb against ref)
+# is written with the gate as "time difference time gate". Where the gate
+# crosses half the supply, the difference (interpolated) is a threshold: a
+# falling gate closes the switch, a rising one opens it.
+
+# Edges of the gate in time order, each {close|open difference}
+proc params::bypass_edges {path supply} {
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "supply '$supply' is not a positive number"
+    }
+    set half [expr {0.5 * $supply}]
+    set edges {}
+    set last {}
+    foreach row [wrdata_pairs $path bypass] {
+        lassign $row time difference gate
+        if {$last ne ""} {
+            lassign $last last_time last_difference last_gate
+            if {$time <= $last_time} {
+                error "bypass samples are not in time order at $time"
+            }
+            if {($last_gate - $half) * ($gate - $half) < 0} {
+                set share [expr {($half - $last_gate) / ($gate - $last_gate)}]
+                lappend edges [list [expr {$gate < $last_gate ? "close" : "open"}] \
+                    [expr {$last_difference + $share * ($difference - $last_difference)}]]
+            }
+        }
+        set last $row
+    }
+    if {[llength $edges] == 0} {
+        error "bypass gate in $path never crosses [format %g $half] V"
+    }
+    return $edges
+}
+
+# Thresholds on one side (1 for a positive difference, -1 for a negative
+# one), as magnitudes {close open}: the first closing edge, and the last
+# opening edge, past any chatter as the switch lets go
+proc params::bypass_thresholds {edges side} {
+    if {$side != 1 && $side != -1} {
+        error "side must be 1 or -1, got '$side'"
+    }
+    set close {}
+    set open {}
+    foreach edge $edges {
+        lassign $edge kind difference
+        if {$side * $difference <= 0} {
+            continue
+        }
+        if {$kind eq "close" && $close eq ""} {
+            set close [expr {abs($difference)}]
+        } elseif {$kind eq "open" && $close ne ""} {
+            set open [expr {abs($difference)}]
+        }
+    }
+    if {$close eq ""} {
+        error "bypass never closes on side $side"
+    }
+    if {$open eq ""} {
+        error "bypass never opens again on side $side"
+    }
+    return [list $close $open]
+}
+
+# Window thresholds of the wider side, which leaves the larger residual on
+# C_nr for R_nr to settle
+proc params::window_thresholds {edges} {
+    set above [bypass_thresholds $edges 1]
+    set below [bypass_thresholds $edges -1]
+    if {[lindex $below 0] > [lindex $above 0]} {
+        return $below
+    }
+    return $above
+}
+
+# ----------------------------------------------------------------------------
 # Worst difference of two curves
 # ----------------------------------------------------------------------------
 # Returns the largest absolute difference and its index.

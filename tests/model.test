@@ -254,6 +254,87 @@ test curve-out-of-order {errors that do not rise fail} -body {
 } -returnCodes error -match glob -result {curve errors do not rise at *}
 
 # ----------------------------------------------------------------------------
+# Reference filter bypass
+# ----------------------------------------------------------------------------
+# model_refbuf_window.txt ramps the pin 10 mV above ref and back, then below
+# and back, 0.2 mV a sample, with the gate at 1.8 V while open and 0 V while
+# closed. Above, it closes past 3.8 mV and opens below 3.2 mV, chattering
+# shut once more at 2.8 mV; below, it closes past 5.0 mV and opens below
+# 3.4 mV. Each edge falls halfway between two samples.
+
+proc window_edges {name} {
+    return [params::bypass_edges [case $name] 1.8]
+}
+
+proc millivolts {values} {
+    return [lmap value $values {format %.2f [expr {1e3 * $value}]}]
+}
+
+test bypass-edges-known {edges are interpolated to half the supply, in time order} -body {
+    lmap edge [window_edges model_refbuf_window.txt] {
+        list [lindex $edge 0] [millivolts [lindex $edge 1]]
+    }
+} -result {{close 3.90} {open 3.10} {close 2.90} {open 2.70} {close -5.10} {open -3.30}}
+
+test bypass-thresholds-chatter {a side closes at its first edge and opens at its last} -body {
+    list [millivolts [params::bypass_thresholds [window_edges model_refbuf_window.txt] 1]] \
+         [millivolts [params::bypass_thresholds [window_edges model_refbuf_window.txt] -1]]
+} -result {{3.90 2.70} {5.10 3.30}}
+
+test window-wider-side {the wider side is taken, whichever side comes first} -body {
+    list [millivolts [params::window_thresholds [window_edges model_refbuf_window.txt]]] \
+         [millivolts [params::window_thresholds [window_edges model_refbuf_window_below_first.txt]]]
+} -result {{5.10 3.30} {5.10 3.30}}
+
+test window-mirrored {the ramp mirrored about zero still gives the wider side} -body {
+    set mirrored [lmap edge [window_edges model_refbuf_window.txt] {
+        list [lindex $edge 0] [expr {-[lindex $edge 1]}]
+    }]
+    list [millivolts [params::bypass_thresholds $mirrored 1]] \
+         [millivolts [params::window_thresholds $mirrored]]
+} -result {{5.10 3.30} {5.10 3.30}}
+
+test regulation-known {fb closes the bypass 35.0 mV below ref and lets go at 34.6 mV} -body {
+    millivolts [params::bypass_thresholds \
+        [params::bypass_edges [case model_refbuf_regulation.txt] 1.8] -1]
+} -result {35.00 34.60}
+
+test regulation-one-side {a regulation ramp has no window above ref} -body {
+    params::window_thresholds [params::bypass_edges [case model_refbuf_regulation.txt] 1.8]
+} -returnCodes error -result {bypass never closes on side 1}
+
+test bypass-never-opens {a ramp cut while the bypass is closed fails} -body {
+    set lines [lrange [split [string trim [read_case model_refbuf_window.txt]] \n] 0 59]
+    params::bypass_thresholds [params::bypass_edges \
+        [makeFile [join $lines \n] refbuf_cut.txt] 1.8] 1
+} -cleanup {
+    removeFile refbuf_cut.txt
+} -returnCodes error -result {bypass never opens again on side 1}
+
+test bypass-wrong-supply {a gate that never reaches half the supply fails} -body {
+    params::bypass_edges [case model_refbuf_regulation.txt] 4.0
+} -returnCodes error -match glob -result {bypass gate in * never crosses 2 V}
+
+test bypass-time-order {samples out of time order fail} -body {
+    set lines [lreverse [split [string trim [read_case model_refbuf_regulation.txt]] \n]]
+    params::bypass_edges [makeFile [join $lines \n] refbuf_reversed.txt] 1.8
+} -cleanup {
+    removeFile refbuf_reversed.txt
+} -returnCodes error -match glob -result {bypass samples are not in time order at *}
+
+test bypass-garbled {a line with three columns fails} -body {
+    params::bypass_edges [case model_refbuf_garbled.txt] 1.8
+} -returnCodes error -match glob -result {garbled bypass line *}
+
+test bypass-missing {a missing ramp fails} -body {
+    params::bypass_edges [case no_such_refbuf.txt] 1.8
+} -returnCodes error -match glob -result {cannot read *}
+
+test bypass-side {a side other than 1 or -1 fails} -body {
+    params::bypass_thresholds [window_edges model_refbuf_window.txt] 0
+} -returnCodes error -result {side must be 1 or -1, got '0'}
+
+# ----------------------------------------------------------------------------
 # Worst difference
 # ----------------------------------------------------------------------------
 

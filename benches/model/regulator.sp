@@ -24,11 +24,13 @@ let vout_op = v(vout)
 let pg_op = v(x1.xcore.pg)
 let fb_op = v(x1.fb)
 let ref_op = v(vref)
+let ref_f_op = v(x1.xcore.ref_f)
 let supply_current = -i(vsupply)
 echo "vout_v = $&vout_op"
 echo "pg_v = $&pg_op"
 echo "fb_v = $&fb_op"
 echo "ref_v = $&ref_op"
+echo "ref_f_v = $&ref_f_op"
 echo "supply_current_a = $&supply_current"
 
 * small-signal rejection, for the records of the model
