@@ -41,7 +41,7 @@ let bypass_gate_v = v(xref.byp_b) - v(vdd)
 echo "bypass_gate_v = $&bypass_gate_v"
 
 * reference noise reaching the pair's gate
-ac dec 10 0.01 100k
+ac dec 10 1e-4 100k
 meas ac gain_1k find vdb(ref) at=1k
 let rejection_1k_db = -gain_1k
 echo "rejection_1k_db = $&rejection_1k_db"

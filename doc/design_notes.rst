@@ -8,8 +8,9 @@ Loden design notes
 
 Each note records a failure met while building the regulator, its cause and
 the fix that was kept. Figures name the run that showed them. Notes 1 to 8
-come from the first cut, notes 9 onwards from the second-stage rework and
-the layouts of loden_ea and loden_bias.
+come from the first cut, notes 9 to 25 from the second-stage rework, the
+feed-forward branch and the layouts of loden_ea and loden_bias, and notes
+26 onwards from the reference filter loden_refbuf.
 
 1. Start-up too slow at ss_cold
 ===============================
@@ -334,3 +335,82 @@ corners and crossings.
   ss_cold_low_rc is 51.8 degrees and the rejection at 100 kHz at
   ff_hot_high_rc 31.8 dB, at tt 36.4 dB (scratch runs on the extracted
   netlist with the sizes edited). Kept, and rerun in ``make crossings``.
+
+26. Area of the reference filter's capacitor
+============================================
+
+A MOS capacitor alone cannot give C_nr 100 pF inside 13,000 um². An
+nfet_01v8 in inversion at 0.9 V gives 7.40 to 7.58 fF/um² of gate over the
+corners, and a pfet_01v8 in accumulation 7.85 to 8.08 fF/um² (one device of
+W 10 L 10 in ``ac`` at tt, ss and ff, -40 to 85 C, scratch runs), so the
+gate alone would need 12,700 to 13,500 um² before any contact or ring. The
+MOS capacitors now take 11,000 um² of gate (81 pF) and twelve
+cap_mim_m3_1 units of 30 um are stacked over them (1.62 to 1.82 pF each at
+low and nominal capacitance), which gives at least 101 pF in the same
+footprint.
+
+27. Window comparator coupling the pin onto the filtered node
+=============================================================
+
+With the window pairs' gates on the pin and on the filtered node directly,
+the reference reached the pair's gate 37.5 dB down at every frequency
+above 1 Hz, where a 0.5 Hz filter should give 66 dB at 1 kHz (testbench
+refbuf_filter at tt on the first schematic). The pairs' common sources
+follow the pin through the pin-side device, and the gate capacitance of
+the filter-side device (about 0.65 pF for each comparator in moderate
+inversion) carries that swing onto C_nr. A second pseudo-resistor now
+feeds the comparators' copy of the filtered node (ref_c), with a switch
+that closes with the bypass. ref_c holds 16 pF of the MOS capacitors, so
+the pairs move it by 7.6% of the pin (-22.4 dB, scratch ``ac`` of the
+block at tt), and the reference reaches the pair's gate 89.8 dB down at
+1 kHz at tt and 85.7 dB down at worst (testbench refbuf_filter at the five
+corners, schematic).
+A first try without those 16 pF left ref_c following the pin at -3 dB, so
+the window opened only at three times its threshold.
+
+28. Comparator output levels at the cold corner
+===============================================
+
+A single-stage window comparator with an 8.7% width offset left its output
+at 1.23 V at tt and at 0.78 V at ss_cold with the inputs equal, because the
+small current imbalance meets the pair's and mirror's output conductance
+well inside the supply (operating point of the regulator at each corner,
+scratch runs). At ss_cold that level sits under the switching point of the
+following gate, which closed the bypass at the operating point and let a
+200 nV/rtHz reference through (86.9 uVrms at the output). Each comparator
+now has a second stage, a PMOS common-source device at the mirror diode's
+current density with an NMOS sink, which resolves the same imbalance into
+logic levels at every corner.
+
+29. Comparator bias taken from nbias
+====================================
+
+Biasing the comparators' tails from the bias reference's nbias raised the
+bias reference's own noise at the output from 0.83 to 4.13 uV² at fs_hot,
+more than the 4.75 uV² that the filter removed with the 1 kohm (noise
+testbench at fs_hot, device shares compared against the design without the
+filter, scratch runs). The comparators now take a local NMOS diode fed by
+one unit PMOS on pbias, which costs 1 uA and returns the bias share to
+within 1.6 uV² of its old value.
+
+30. Comparator thresholds with mismatch
+=======================================
+
+A window pair of W 20 L 10 with a PMOS mirror of W 6 L 6 gave a threshold
+sigma of 1.08 mV over 30 seeds (scratch run at tt), against a threshold of
+about 3 mV at 27 C that falls with temperature. With an ideal mirror the
+pair alone gave 0.32 mV, so the mirror dominated. A mirror of W 20 L 20
+gives 0.47 mV. In the block testbench (benches/blocks/loden_refbuf_tb.sp,
+30 seeds at tt, ``make blocks``) the bypass closes 4.8 and 5.1 mV out
+(sigma 0.40 and 0.49 mV) and reopens 2.7 mV out (sigma 0.38 and 0.47 mV,
+least 1.5 mV), and the regulation flag releases it 30.6 mV below ref
+(sigma 4.1 mV, least 22.2 mV).
+
+31. Altering a transconductance in ngspice
+==========================================
+
+``alter gnoise_ref gain=...`` was accepted without an error and left the
+source at its netlist value, so the noise testbench's second run read the
+same total as the first. ``alter @gnoise_ref[gain] = ...`` sets it, which
+the noise of the scaled resistor in the second run shows (2.7e-17 V² at
+fs_hot against 0 before).
