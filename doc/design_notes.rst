@@ -404,7 +404,13 @@ gives 0.47 mV. In the block testbench (benches/blocks/loden_refbuf_tb.sp,
 30 seeds at tt, ``make blocks``) the bypass closes 4.8 and 5.1 mV out
 (sigma 0.40 and 0.49 mV) and reopens 2.7 mV out (sigma 0.38 and 0.47 mV,
 least 1.5 mV), and the regulation flag releases it 30.6 mV below ref
-(sigma 4.1 mV, least 22.2 mV).
+(sigma 4.1 mV, least 22.2 mV). The same testbench with the ss models at
+1.7 V and -40 C (a scratch copy) gives 3.9 and 4.1 mV to close, 2.1 and
+2.0 mV to reopen (sigma 0.39 and 0.48 mV, least 0.9 mV) and 27.7 mV for
+the flag, because the thresholds scale with absolute temperature. The
+reopening edge is thus 4.3 sigma from zero at the cold corner. A wider
+offset would lift that margin at the cost of a larger residual after a
+late reference, which is the trade that the hysteresis sets.
 
 31. Altering a transconductance in ngspice
 ==========================================

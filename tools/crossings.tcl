@@ -27,7 +27,7 @@ set crossings {
 
 set corners {tt ss_cold ss_hot ff_hot fs_hot}
 
-set benches {regulation noise dropout stability psrr loadstep startup quiescent trim}
+set benches {regulation noise dropout stability psrr loadstep startup refstart quiescent trim}
 
 # Cases outside the specification's load step, held to the load step's limit
 set extra_benches {release supply_ramp}
