@@ -160,7 +160,7 @@ flow:
 # build/layout/CELL/, which holds CELL.mag, the device cells beside it and
 # CELL.gds. layout-png draws doc/CELL_layout.png from that GDS.
 
-LAYOUTS    := loden_bias loden_ea
+LAYOUTS    := loden_bias loden_ea loden_refbuf
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
