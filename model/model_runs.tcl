@@ -66,6 +66,7 @@ file copy [file join $model_folder loden_params.svh] $work
 set transistor_rejection [params::read_text [file join $model_folder rejection_transistor.txt]]
 set loadstep_log [params::read_text [file join [bench_at_corner loadstep] run.log]]
 set startup_log [params::read_text [file join [bench_at_corner startup] run.log]]
+set refstart_log [params::read_text [file join [bench_at_corner refstart] run.log]]
 
 # ----------------------------------------------------------------------------
 # Rejection from 100 Hz to 10 MHz at 5 mA
@@ -179,6 +180,48 @@ foreach {load current} {1.4e3 "1 mA" 28e3 "50 uA" 280 "5 mA"} {
 }
 
 # ----------------------------------------------------------------------------
+# Start-up with the reference filter at 1 mA
+# ----------------------------------------------------------------------------
+
+set refstart_rows {}
+if {[catch {
+    lassign [params::figure_values $refstart_log startup_cold_us] transistor_cold transistor_again
+    lassign [params::figure_values $refstart_log ref_error_mv] transistor_offset transistor_late_offset
+    set transistor_late [params::figure_values $refstart_log startup_late_us]
+    set transistor_error [params::figure_values $refstart_log late_error_pct]
+
+    # C_nr at 0 V, then enabled again
+    simulate refstart_cold refstart_tb [dict create late 0]
+    lassign [params::read_waveform [file join $work refstart_model.txt]] times values
+    lassign [params::read_waveform [file join $work refstart_filter.txt]] - offsets
+    set settled [params::window $times $values 28e-6 30e-6 mean]
+    set band [expr {0.01 * $settled}]
+    set again [params::window $times $values 58e-6 60e-6 mean]
+    set cold [expr {1e6 * [params::settle_time $times $values $settled $band 10e-9 30e-6]}]
+    set cold_again [expr {1e6 * [params::settle_time $times $values $again $band 35e-6 60e-6]}]
+    set offset [expr {1e3 * [params::window $times $offsets 28e-6 30e-6 mean]}]
+
+    # late reference, against the cold case's output
+    simulate refstart_late refstart_tb [dict create late 1]
+    lassign [params::read_waveform [file join $work refstart_model.txt]] times values
+    lassign [params::read_waveform [file join $work refstart_filter.txt]] - offsets
+    set late [expr {1e6 * ([params::settle_time $times $values $settled $band 20e-6 60e-6] - 10e-6)}]
+    set late_error [expr {100 * abs([params::window $times $values 58e-6 60e-6 mean] / $settled - 1)}]
+    set late_offset [expr {1e3 * [params::window $times $offsets 58e-6 60e-6 mean]}]
+
+    lappend refstart_rows \
+        [list "Start-up to 1%, C_nr at 0 V" us [format %.2f $cold] [format %.2f $transistor_cold]] \
+        [list "Start-up to 1%, after 5 us disabled" us [format %.2f $cold_again] [format %.2f $transistor_again]] \
+        [list "ref_f less vref at 30 us" mV [format %.2f $offset] [format %.2f $transistor_offset]] \
+        [list "Start-up to 1%, late reference" us [format %.2f $late] [format %.2f $transistor_late]] \
+        [list "Output error at 60 us, late reference" % [format %.2f $late_error] [format %.2f $transistor_error]] \
+        [list "ref_f less vref at 60 us, late reference" mV [format %.2f $late_offset] [format %.2f $transistor_late_offset]]
+} message]} {
+    lappend refstart_rows [list "Start-up with the reference filter" "" "failed: $message" ""]
+    set failed 1
+}
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -204,7 +247,7 @@ proc table {header rows} {
 }
 
 if {$view eq ""} {
-    set blocks "loden_bias and loden_ea from their extracted layouts"
+    set blocks "loden_bias, loden_ea and loden_refbuf from their extracted layouts"
 } else {
     set blocks "every block from its schematic"
 }
@@ -225,7 +268,8 @@ These records are too long for CI, so they run on the real-number model
 tt by the model bench. They were written by ``make model-runs`` on commit
 $commit. Each transistor figure comes from the same corner, from the
 model bench's own AC run for the rejection and from
-``signoff sim signoff/loden.toml loadstep`` and ``startup`` for the rest.
+``signoff sim signoff/loden.toml loadstep``, ``startup`` and ``refstart``
+for the rest.
 Both the model's parameters and the transistor figures took
 $blocks.
 
@@ -255,6 +299,23 @@ output low for its enable delay and then slews the pass gate at the
 amplifier's full-steer current.
 
 [table {Load "Model (us)" "Transistors (us)"} $startup_rows]
+
+4. Start-up with the reference filter
+-------------------------------------
+
+The regulator starts into 1.4 kohm (1 mA) with C_nr at 0 V, as in the
+refstart testbench. In the first case enable rises at 10 ns, falls at
+30 us and rises again at 35 us, and each start-up time runs from the
+enable edge to the last time the output leaves 1% of its value at the end
+of that enable. In the second case enable rises at 1 us and the reference
+ramps from 0 V at 20 us to 0.9 V at 30 us. Its start-up time runs from
+30 us, and both it and the output error at 58 to 60 us are judged against
+the first case's output at 28 to 30 us. ref_f less vref is averaged over
+the last 2 us of each case. The model's enable is a step, so its times
+run from 10 ns and 35 us where the transistors' run from the end of a
+1 ns edge.
+
+[table {Figure Unit Model Transistors} $refstart_rows]
 }]
 
 set channel [open [file join $root doc model_runs.rst] w]
