@@ -256,16 +256,30 @@ unless a row names another run.
        the noise split between the branch and the filter.
      - serious
      - The 32.5 uV² of headroom at fs_hot is split, 24 uV² for the branch
-       and 4 uV² for the filter. The branch uses about 20 uV².
-     - open until the reference filter is built; noise row at fs_hot
+       and 4 uV² for the filter. The branch uses about 20 uV². The filter
+       (loden_refbuf) holds 101 pF behind a pseudo-resistor of at least
+       40 Gohm at 85 C, and adds 0.019 uVrms at worst, while the
+       1 kohm of the bench's reference no longer reaches the output.
+       Output noise with a 200 nV/rtHz reference equals the noise without
+       it to four digits, 24.79 uVrms at fs_hot (``signoff run
+       signoff/loden.toml`` on commit 3ff16fa, filter extracted).
+     - rows noise, noise_stretch, filter_noise, noise_ref200 and
+       noise_ref200_mismatch at every corner
    * - T3
      - A reference filter bypass tied only to the enable edge freezes a
        late reference, and benches that start from an operating point
        hide it.
      - serious
-     - The bypass stays closed until the loop regulates and whenever the
-       pin and the filtered node differ.
-     - open until the reference filter is built
+     - The bypass is closed while enable is low, stays closed until fb
+       comes within about 30 mV of the filtered node, and closes whenever
+       the pin and the filter differ by more than about 5 mV (reopening
+       inside about 3 mV). The refstart testbench holds the filter at
+       0 V for its initial solution with .ic, enables 10 ns later, and
+       then runs a reference that rises 19 us after enable. The supply
+       ramp of doc/crossings.rst also starts with the filter at 0 V.
+     - testbench refstart, rows startup_filter_cold and
+       startup_late_reference; rows filter_engaged and
+       filter_engaged_mismatch on the startup testbench
    * - T4
      - With the branch in place a doubled Cc still meets the 30 dB row at
        10 kHz, so the planted fault miller_multiplier escapes.

@@ -15,9 +15,14 @@ sets the first-stage tail, and Miller compensation from the output to the
 pass gate sets the dominant pole. A feed-forward branch injects into the
 pass gate a current proportional to the slope of the supply, so that the
 gate follows the supply by 1 + gds/gm of the pass device and the supply
-ripple no longer reaches the output through the pass device's Vsg. The
-amplifier and the bias reference are drawn in Magic and simulated from
-their extracted layouts.
+ripple no longer reaches the output through the pass device's Vsg. A
+reference filter (loden_refbuf) between the vref pin and the pair's gate
+holds the reference on 101 pF behind a pseudo-resistor of at least
+40 Gohm, so the reference's own noise no longer reaches the output, and a
+bypass switch lets the filter follow the pin at enable and whenever the
+two differ by a few millivolts. The amplifier, the bias reference and the
+reference filter are drawn in Magic and simulated from their extracted
+layouts.
 
 ## 1. Block diagram
 
@@ -27,7 +32,8 @@ the tail gate (tail), so that each loop can be broken for the stability
 testbench. loden joins both pairs.
 
 ```
- vref --1k(bench)-- ref --+                                   vdd
+ vref --1k(bench)--> loden_refbuf: R_nr, C_nr, bypass
+                           | ref_f                              vdd
                            v                                    |
              +-------------------+ out1,out2 +-----------+  pg +--------+
  fb_gate --> | M1/M2 pair        |---------->| M6 / M8   |---->| pass   |--+-- vout -- 100 pF, load
@@ -48,6 +54,7 @@ The blocks are listed below.
 |---|---|---|
 | loden_bias | cells/loden_bias.sch, layout/loden_bias.tcl | Beta-multiplier reference, 1 uA units, start-up sensed by a diode-type device, enable |
 | loden_ea | cells/loden_ea.sch, layout/loden_ea.tcl | Resistor-loaded pair, M6/M8 second stage with 70 kohm source resistors, NMOS mirror with 250 kohm source resistors, common-mode tail servo, supply feed-forward into pg, pg pull-up while disabled |
+| loden_refbuf | cells/loden_refbuf.sch, layout/loden_refbuf.tcl | Reference noise filter: MOS pseudo-resistor R_nr and 101 pF C_nr (MOS under MIM), bypass switch driven by a window comparator with hysteresis and a regulation flag from fb |
 | loden_pass | cells/loden_pass.sch | pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers |
 | loden_comp | cells/loden_comp.sch | Cc of 5.6 pF (cap_mim_m3_1) in series with Rz of 3.45 kohm (res_high_po) |
 | loden_div | cells/loden_div.sch | 47 kohm res_high_po divider, 16 taps, transmission gates to fb |
