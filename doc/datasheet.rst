@@ -9,7 +9,9 @@ Loden is a capacitor-less low-dropout regulator for the SKY130 process. It
 supplies 1.4 V from a 1.7 to 1.95 V input into 100 pF of on-chip load
 capacitance, at 50 uA to 5 mA, and feeds the column amplifiers and ramp
 generator of an image sensor. Its output noise from 10 Hz to 100 kHz is
-18.2 uVrms typical and 24.9 uVrms at worst over the five corners.
+18.1 uVrms typical and 24.8 uVrms at worst over the five corners, and a
+reference with 200 nV/rtHz of its own noise leaves these figures
+unchanged.
 
 The error amplifier loads its NMOS input pair with res_high_po resistors
 instead of a current mirror, so the load adds under a twentieth of the
@@ -21,31 +23,36 @@ the dominant pole, with a series resistor for the zero. A feed-forward
 branch drives the pass gate with a current proportional to the slope of
 the supply, so that the gate follows the supply by 1 + gds/gm of the pass
 device and supply ripple is cancelled where the loop gain alone would
-leave it. A 4-bit two's-complement code trims the output over -2.3% to
-+2.1% in steps of 0.31%.
+leave it. A filter of 101 pF behind a MOS pseudo-resistor stands between
+the reference pin and the input pair, with a bypass switch that lets it
+follow the pin at enable and whenever the two differ by a few millivolts.
+A 4-bit two's-complement code trims the output over -2.3% to +2.1% in
+steps of 0.31%.
 
 Features:
 
-* Output noise 18.2 uVrms (10 Hz to 100 kHz, 1 mA, typical)
+* Output noise 18.1 uVrms (10 Hz to 100 kHz, 1 mA, typical)
+* Reference noise filtered at least 84.9 dB at 1 kHz
 * Dropout 105 mV typical, 117 mV maximum at 5 mA
-* Supply rejection 54.3 dB typical, 50.7 dB minimum at 10 kHz and 5 mA
-* Supply rejection 36.5 dB minimum at 100 kHz and 5 mA
+* Supply rejection 53.7 dB typical, 50.3 dB minimum at 10 kHz and 5 mA
+* Supply rejection 36.4 dB minimum at 100 kHz and 5 mA
 * Phase margin at least 62 degrees from 50 uA to 5 mA with 100 pF
-* Quiescent current 48.4 uA typical
+* Quiescent current 51.1 uA typical
 * Start-up within 13.6 us of enable at every corner
 
 2. Block diagram
 ================
 
-The regulator is made of five analog blocks and the trim logic, as shown
+The regulator is made of six analog blocks and the trim logic, as shown
 below. loden_core brings out the divider tap (fb_tap) and the pair gate
 (fb_gate), and the servo node and tail gate, so that the stability
 testbench can break each loop. loden joins both pairs.
 
 ::
 
-  vref --+                                                vdd
-         v                                                 |
+  vref --> loden_refbuf: R_nr, C_nr, bypass
+             | ref_f                                      vdd
+             v                                             |
    +-----------------+ out1,out2 +-----------+   pg   +--------+
    | M1/M2 pair      |---------->| M6 / M8   |---+--->| pass   |--+-- vout
    | RL1, RL2        |           | M9/M10    |   |    | pfet   |  |
@@ -65,6 +72,8 @@ The blocks are listed in the table below.
 Cell           Function
 =============  ==================================================================
 loden_bias     Beta-multiplier reference, 1 uA units, start-up, enable
+loden_refbuf   Reference noise filter: pseudo-resistor, 101 pF, bypass switch,
+               window comparator and regulation flag
 loden_ea       Resistor-loaded pair, M6/M8 second stage, mirror, tail servo,
                supply feed-forward into pg
 loden_pass     pfet_01v8 pass device, W 300 um, L 0.15 um, 60 fingers
@@ -83,7 +92,7 @@ Pin      Direction  Description
 =======  =========  ==============================================================
 vdd      supply     Input supply, 1.7 to 1.95 V
 vss      supply     Ground
-vref     input      0.9 V reference, driven through 1 kohm
+vref     input      0.9 V reference, driven through 1 kohm (loading in section 7)
 vout     output     Regulated 1.4 V output
 en       input      Enable, active high, CMOS levels of vdd
 trim0-3  input      Static trim code, two's complement, trim3 is the sign
@@ -101,7 +110,7 @@ Supply            1.7 to 1.95 V
 Temperature       -40 to 85 C
 Load current      50 uA to 5 mA         Minimum load 50 uA for the loop's margin
 Load capacitance  100 pF on chip        No external capacitor
-Reference         0.9 V through 1 kohm  The 1 kohm's noise is included
+Reference         0.9 V through 1 kohm  Its noise is filtered (section 7)
 Enable edges      1 ns                  Through 100 ohm in the testbenches
 Trim pins         static                A change moves the output by one step
 ================  ====================  ========================================
@@ -120,54 +129,68 @@ ss_cold (1.7 V, -40 C, resistors and capacitors high), ss_hot (1.7 V,
 85 C, high), ff_hot (1.95 V, 85 C, low) and fs_hot (1.7 V, 85 C, high).
 The typical value is the tt figure, the worst at tt where a testbench
 prints several. All figures come from ``signoff run signoff/loden.toml``
-on commit 6b4edbc, which ended SIGNOFF PASS. In the source column,
-"extracted" means the whole regulator with the drawn amplifier and bias
-reference simulated from their extracted layouts with wiring capacitance,
-and the pass device, divider, compensation and trim gates from their
-schematics with junction areas and estimated wires. "Model" is the
-real-number model with parameters from block testbenches at the same
-corner, and "layout" the drawn block alone.
+on commit 3ff16fa, which ended SIGNOFF PASS. In the source column,
+"extracted" means the whole regulator with the drawn amplifier, bias
+reference and reference filter simulated from their extracted layouts
+with wiring capacitance, and the pass device, divider, compensation and
+trim gates from their schematics with junction areas and estimated wires.
+"Model" is the real-number model with parameters from block testbenches
+at the same corner, and "layout" the drawn block alone.
 
-========================================================  ==========  ======  ======  ======  ================  =========
-Parameter (condition)                                     Unit        Min     Typ     Max     Limit             Source
-========================================================  ==========  ======  ======  ======  ================  =========
-Output at 1 mA, code 0                                    V                   1.4002          1.386 to 1.414    extracted
-Output at 50 uA, 1 mA and 5 mA, code 0                    V           1.3996  1.4002  1.4021  1.379 to 1.421    extracted
-Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3924          1.4073  1.372 to 1.428    extracted
-Output noise, 10 Hz to 100 kHz, 1 mA                      uVrms       14.7    18.2    24.9    45 (stretch 25)   extracted
-Dropout at 5 mA, output 1% low                            mV          96.7    105     117     250               extracted
-Phase margin, 50 uA to 5 mA                               deg         62.3    62.3    87.3    45 minimum        extracted
-Crossover frequency, 50 uA to 5 mA                        MHz         0.41    0.95    1.12                      extracted
-Gain margin, 50 uA to 5 mA                                dB          22.6    23.8    35.3                      extracted
-Supply rejection, 10 kHz, 5 mA                            dB          50.7    54.3    57.0    30 minimum        extracted
-Supply rejection, 100 kHz, 5 mA                           dB          36.5    36.5    51.6    28 (stretch)      extracted
-Supply rejection, 1 MHz, 5 mA                             dB          -0.7    0.6     2.0                       extracted
-Undershoot, 0.5 to 5 mA in 1 us                           mV          42.6    50.3    92.4    250               extracted
-Overshoot, 5 to 0.5 mA in 1 us                            mV          66.7    72.9    136.9   250               extracted
-Settling to 1% after a load edge                          us          1.13    1.31    1.81    10                extracted
-Start-up to 1% after enable, 50 uA to 5 mA                us          3.62    8.07    13.6    20                extracted
-Start-up with mismatch, tt, 10 runs                       us          5.69            8.40    20                extracted
-Reference at 90% after enable                             us          0.47    0.54    0.80    20                extracted
-Output while disabled, 1 mA resistive load                V           0.000   0.000   0.012   -0.1 to 0.1       extracted
-Quiescent current, no load                                uA                  48.4            120               extracted
-Tail servo phase margin                                   deg         75.6    78.6    80.6    60 minimum        extracted
-Injector current after start, share of reference          %           0.0001  0.0001  0.0003  1                 extracted
-Trim range up, code 0 to +7                               %           2.15    2.17    2.19    2 minimum         extracted
-Trim range down, code 0 to -8                             %           2.34    2.37    2.39    2 minimum         extracted
-Largest trim step                                         %           0.306   0.310   0.313   0.35              extracted
-Amplifier noise at its input, 10 Hz to 100 kHz            uVrms       8.51    10.9    15.2    28.9              layout
-Bias reference at 90% after enable, block alone           us          0.39    0.43    0.64    20                layout
-Model rejection at 10 kHz and 5 mA                        dB          51.0    54.8    57.8                      model
-Model against transistors, rejection at 10 kHz            dB          0.23    0.52    0.80    3 at tt, 1 all    model
-Model trim range up, code 0 to +7                         %           2.14    2.17    2.19    2 minimum         model
-Model trim range down, code 0 to -8                       %           2.34    2.37    2.39    2 minimum         model
-========================================================  ==========  ======  ======  ======  ================  =========
+========================================================  ==========  =======  ======  ======  ================  =========
+Parameter (condition)                                     Unit        Min      Typ     Max     Limit             Source
+========================================================  ==========  =======  ======  ======  ================  =========
+Output at 1 mA, code 0                                    V                    1.4003          1.386 to 1.414    extracted
+Output at 50 uA, 1 mA and 5 mA, code 0                    V           1.3997   1.4003  1.4025  1.379 to 1.421    extracted
+Output at 1 mA, mismatch, mean -3 and +3 sigma (20 runs)  V           1.3936           1.4087  1.372 to 1.428    extracted
+Output noise, 10 Hz to 100 kHz, 1 mA                      uVrms       14.7     18.1    24.8    45 (stretch 25)   extracted
+Output noise, 200 nV/rtHz reference at the pin            uVrms       14.7     18.1    24.8    25                extracted
+Output noise, 200 nV/rtHz reference, mismatch (10 runs)   uVrms       17.9             18.3    25                extracted
+Output noise of the reference filter                      uVrms       0.016    0.017   0.019   2                 extracted
+Output offset from leakage into the reference filter      mV          -0.0006  0.0000  0.0000  -3 to 3           extracted
+Dropout at 5 mA, output 1% low                            mV          96.7     105     117     250               extracted
+Phase margin, 50 uA to 5 mA                               deg         62.2     62.3    87.3    45 minimum        extracted
+Crossover frequency, 50 uA to 5 mA                        MHz         0.41     0.95    1.12                      extracted
+Gain margin, 50 uA to 5 mA                                dB          22.7     23.8    35.5                      extracted
+Supply rejection, 10 kHz, 5 mA                            dB          50.3     53.7    56.2    30 minimum        extracted
+Supply rejection, 100 kHz, 5 mA                           dB          36.4     36.4    51.1    28 (stretch)      extracted
+Supply rejection, 1 MHz, 5 mA                             dB          -0.7     0.6     2.0                       extracted
+Undershoot, 0.5 to 5 mA in 1 us                           mV          42.7     50.4    92.5    250               extracted
+Overshoot, 5 to 0.5 mA in 1 us                            mV          66.8     73.0    137.0   250               extracted
+Settling to 1% after a load edge                          us          1.13     1.31    1.81    10                extracted
+Start-up to 1% after enable, 50 uA to 5 mA                us          3.62     8.06    13.6    20                extracted
+Start-up with mismatch, tt, 10 runs                       us          5.85             8.72    20                extracted
+Start-up to 1% with the filter at 0 V, 1 mA               us          4.34     7.41    12.7    20                extracted
+Start-up to 1% after a late reference, from its settling  us          1.02     1.48    4.27    20                extracted
+Bypass gate after start-up, against vdd                   V           0.000    0.000   0.000   -0.1 minimum      extracted
+Reference at 90% after enable                             us          0.48     0.55    0.81    20                extracted
+Output while disabled, 1 mA resistive load                V           0.000    0.000   0.012   -0.1 to 0.1       extracted
+Quiescent current, no load                                uA                   51.1            120               extracted
+Tail servo phase margin                                   deg         75.6     78.6    80.6    60 minimum        extracted
+Injector current after start, share of reference          %           0.0001   0.0001  0.0003  1                 extracted
+Trim range up, code 0 to +7                               %           2.15     2.17    2.19    2 minimum         extracted
+Trim range down, code 0 to -8                             %           2.34     2.37    2.39    2 minimum         extracted
+Largest trim step                                         %           0.306    0.310   0.313   0.35              extracted
+Amplifier noise at its input, 10 Hz to 100 kHz            uVrms       8.51     10.9    15.2    28.9              layout
+Bias reference at 90% after enable, block alone           us          0.39     0.43    0.64    20                layout
+Reference at 1 kHz below the pin, filter alone            dB          84.9     86.5    86.8    66 minimum        layout
+Model rejection at 10 kHz and 5 mA                        dB          50.5     54.2    56.9                      model
+Model against transistors, rejection at 10 kHz            dB          0.24     0.51    0.75    3 at tt, 1 all    model
+Model trim range up, code 0 to +7                         %           2.14     2.17    2.19    2 minimum         model
+Model trim range down, code 0 to -8                       %           2.34     2.37    2.39    2 minimum         model
+========================================================  ==========  =======  ======  ======  ================  =========
 
-The block rows come from ``signoff run signoff/loden_ea.toml`` and
-``signoff run signoff/loden_bias.toml`` on the same commit, both of which
-ended SIGNOFF PASS with zero DRC errors and an LVS match. The 100 kHz
-rejection is a stretch row of the specification, and a project row now
-holds it at 28 dB, with another at 45 dB at 10 kHz.
+The amplifier's and the bias reference's block rows come from ``signoff
+run signoff/loden_ea.toml`` and ``signoff run signoff/loden_bias.toml`` on
+commit 6b4edbc, and the filter's from ``signoff run
+signoff/loden_refbuf.toml`` on commit 3ff16fa. All three ended SIGNOFF
+PASS with zero DRC errors and an LVS match. The 100 kHz rejection is a
+stretch row of the specification, and a project row now holds it at
+28 dB, with another at 45 dB at 10 kHz. The reference filter took 0.4 to
+0.8 dB of the 10 kHz rejection against commit 6b4edbc, because the supply
+reaches the filtered node, mostly through the gate-drain capacitance of
+the pair's reference side (about 11 fF at tt, model bench), where the
+pin's 1 kohm held it before.
 
 The loop gain at 100 kHz is only about 20 dB with the crossover near
 1 MHz, and with the loop open the output follows the supply, because Cc
@@ -188,8 +211,8 @@ each corner is listed below.
 ================  ======  =======  ======  ======  ======
 Rejection (dB)    tt      ss_cold  ss_hot  ff_hot  fs_hot
 ================  ======  =======  ======  ======  ======
-10 kHz            54.3    57.0     54.4    53.4    50.7
-100 kHz           36.5    38.6     51.6    37.5    41.9
+10 kHz            53.7    56.2     53.6    52.8    50.3
+100 kHz           36.4    38.5     51.1    37.5    41.9
 1 MHz             0.6     0.6      -0.4    2.0     -0.7
 ================  ======  =======  ======  ======  ======
 
@@ -202,7 +225,7 @@ The trim logic is judged on its own. Its self-checking testbench made 129
 checks on the RTL and on the gate netlist with no failure, the reset test
 found no unknown output in 256 cases with enable low, and the stock
 OpenROAD flow on sky130hd gave 9.82 ns of setup slack, 8.43 ns of hold
-slack and no routing violation (section 9).
+slack and no routing violation (section 10).
 
 6. Noise
 ========
@@ -210,35 +233,103 @@ slack and no routing violation (section 9).
 The noise is dominated by the flicker and thermal noise of the input pair.
 The breakdown below comes from tools/noise_budget.tcl after the noise
 testbench at tt and 1 mA, run as ``signoff sim signoff/loden.toml noise
---corner tt,fs_hot --schematic`` on commit 6b4edbc, because the extracted
-amplifier's devices carry new names and cannot be told apart by group.
-The total is 18.22 uVrms at the output, 11.71 uVrms at the reference input
-with a closed-loop gain of 1.555. Each share is given as the resistance
-at the reference input whose thermal noise over the same band gives the
-same power. The whole amounts to 82.7 kohm.
+--corner tt,fs_hot --schematic`` on commit 0984963, because the extracted
+blocks' devices carry new names and cannot be told apart by group. The
+total is 18.13 uVrms at the output, 11.66 uVrms at the reference input
+with a closed-loop gain of 1.555, taken from the filtered reference to
+the output. Each share is given as the resistance at the reference input
+whose thermal noise over the same band gives the same power. The whole
+amounts to 82.0 kohm.
 
 ==================================================  ===========  =====================
 Contributor                                         Share        Equivalent resistance
 ==================================================  ===========  =====================
-Input pair M1, M2                                   70.4%        58.3 kohm
-Divider, its tap switches and the 1 kohm reference  14.7%        12.2 kohm
-Second stage, mirror and servo                      10.2%        8.41 kohm
-Load resistors RL1, RL2                             2.6%         2.18 kohm
-Supply feed-forward branch                          1.9%         1.56 kohm
-Bias reference and trim logic                       0.2%         159 ohm
+Input pair M1, M2                                   71.3%        58.4 kohm
+Divider and its tap switches                        13.6%        11.2 kohm
+Second stage, mirror and servo                      10.3%        8.45 kohm
+Load resistors RL1, RL2                             2.7%         2.19 kohm
+Supply feed-forward branch                          1.9%         1.57 kohm
+Bias reference and trim logic                       0.2%         184 ohm
 Pass device and the rest                            0.01%        5.2 ohm
+Reference filter                                    under 0.01%  0.1 ohm
 ==================================================  ===========  =====================
 
-The feed-forward branch adds noise in two ways. Its sinks put their
-current noise into pg, and the voltage noise of the node that holds Cx
-drives a current s·Cx·v into pg, which rises with frequency. The sinks
-share their gate with a reference diode whose own noise cancels at pg,
-and the branch takes 3.6% of the power at fs_hot (24.85 uVrms in the same
-run). With the amplifier extracted, the run of commit 6b4edbc gives
-18.21 uVrms at tt and 24.85 uVrms at fs_hot. res_high_po has thermal noise
-and no flicker noise in the kit's model.
+The reference's own 1 kohm no longer reaches the output, because the
+filter passes nothing above a few tens of millihertz (section 7). The
+feed-forward branch adds noise in two ways. Its sinks put their current
+noise into pg, and the voltage noise of the node that holds Cx drives a
+current s·Cx·v into pg, which rises with frequency. The sinks share their
+gate with a reference diode whose own noise cancels at pg, and the branch
+takes 3.6% of the power at fs_hot (24.79 uVrms in the same run). With the
+blocks extracted, the run of commit 3ff16fa gives 18.13 uVrms at tt and
+24.79 uVrms at fs_hot. res_high_po has thermal noise and no flicker noise
+in the kit's model.
 
-7. Trim
+7. Reference filter
+===================
+
+loden_refbuf stands between the vref pin and the gate of M2, the
+reference side of the input pair. A pseudo-resistor R_nr, two
+diode-connected pfet_01v8 back to back, charges C_nr, eleven nfet_01v8
+capacitors under twelve MIM units, 101 pF at least in 12,900 um². R_nr
+reads 65 to 250 Gohm in simulation (model bench on commit 3ff16fa, where
+ngspice's minimum conductance across each junction caps the cold
+figures), so the filter's corner lies between 6 and 37 mHz (testbench
+refbuf_filter, schematic) and a reference reaches the pair's gate 84.9 to
+86.8 dB down at 1 kHz (the same testbench on the extracted filter). The
+pair's gate draws no current, and every junction on the filtered node
+lies in a well tied to the pin, at zero bias, so leakage moves the output
+by under 1 uV at every corner.
+
+A bypass switch (pfet_01v8_lvt, 2.6 to 4.1 kohm, body on the pin) joins
+the pin to the filtered node. It is closed while enable is low, from
+enable until fb comes within about 30 mV of the filtered node, and
+whenever the pin and the filtered node differ by more than about 5 mV. It
+reopens once they are within about 3 mV. The window comparator reads its
+own copy of the filtered node (ref_c, 16 pF behind a second
+pseudo-resistor and a switch that closes with the bypass), so that its
+input pairs cannot couple the pin onto C_nr. The thresholds of the block
+testbench (benches/blocks/loden_refbuf_tb.sp, 30 mismatch seeds at tt, and
+a copy with the ss models at 1.7 V and -40 C) are listed below.
+
+=======================================  ============  ============  ===============
+Threshold (mV)                           tt, mean      tt, sigma     ss, -40 C, mean
+=======================================  ============  ============  ===============
+Pin above the filter, bypass closes      4.81          0.40          3.88
+Pin above the filter, bypass reopens     2.75          0.38          2.15
+Pin below the filter, bypass closes      5.06          0.49          4.12
+Pin below the filter, bypass reopens     2.70          0.47          2.04
+fb below the filter, bypass released     30.6          4.1           27.7
+=======================================  ============  ============  ===============
+
+The thresholds follow absolute temperature. The least reopening
+threshold over the 30 seeds at -40 C is 0.9 mV, so a closed bypass always
+found the window. A reference that moves by less than the closing
+threshold after the bypass has opened (a slow drift of a few millivolts)
+is followed through R_nr alone, over seconds.
+
+The pin is loaded as follows (``ac`` of the extracted filter at tt, and
+the model bench for the switch).
+
+=========================================  ===================================================
+Bypass                                     Load on vref
+=========================================  ===================================================
+Open (regulating)                          2.0 pF of gates and wells, no DC current
+Closed (disabled, starting, or following)  101 pF through 2.6 to 4.1 kohm, plus the 2.0 pF
+=========================================  ===================================================
+
+At enable the pin must supply about 91 pC to a filter that starts at
+0 V, with a time constant of about 0.4 us through a 1 kohm source. The
+bypass conducts only once the pin has risen above the switch's threshold
+voltage, since its gate drive is the pin's voltage, so a late reference
+is followed from there on. With C_nr at 0 V the output was within 1% 12.7 us after enable
+at worst, and 4.27 us after a reference that rose 19 us after enable had
+settled (refstart testbench in the run of section 5). The bypass opened
+after every start-up, at every corner and in 10 mismatch samples at tt.
+The filter and its comparators draw about 2.7 uA from vdd (quiescent
+current of 51.1 uA on commit 3ff16fa against 48.4 uA on commit 6b4edbc).
+
+8. Trim
 =======
 
 The code is two's complement and selects tap index code + 8, so code 0000
@@ -269,7 +360,7 @@ Code    Bits  Select  Ratio   Output (V)  Change
 +7      0111  sel15   0.6292  1.4304      +2.17%
 ======  ====  ======  ======  ==========  ======
 
-8. Real-number model
+9. Real-number model
 ====================
 
 model/loden.sv is a real-number SystemVerilog model with the pins of loden
@@ -286,12 +377,21 @@ gds_p at 5 mA, with its slope factor fitted at a light-load point, and
 with the gate's and the drain's capacitances taken separately, since they
 are not reciprocal. The divider applies the trim rule, and the enable
 delay holds the output low until the amplifier pulls the gate down.
+The amplifier compares the divided output with a fourth state, the
+filtered reference, which follows the pin through R_nr and C_nr, or
+through the switch as well while the bypass is closed. The bypass
+follows the rule of section 7, with its window edge moving in while it is
+closed. The supply's coupling onto the filtered node is a charge share
+into C_nr. The comparators' own copy of the filtered node is left out, so
+after a late reference the model lets go of the bypass about 1 us sooner
+than the transistors and leaves the filter about 3 mV from the pin, where
+the transistors leave 0.3 mV (doc/model_runs.rst).
 
 The model bench (model/model_bench.tcl) runs the block testbenches under
 benches/model at each corner, writes the parameters, runs the model in
 Icarus under a 10 mV, 10 kHz supply tone at 5 mA, and compares it with the
 transistor regulator under the same tone. The parameters at tt in the run
-of commit 6b4edbc are given below.
+of commit 3ff16fa are given below.
 
 =============  ==========  =====  =====================================================
 Parameter      Value       Unit   Testbench
@@ -319,16 +419,23 @@ rz_ohm         3.45        kohm   compensation
 ratio_code0    0.6428             divider, sel8
 ratio_step     0.001949           divider, mean step a code
 r_divider_ohm  47.0        kohm   divider
+r_nr_ohm       248         Gohm   reference filter, conductance at 10 mHz, capped by gmin
+c_nr_f         106         pF     reference filter, capacitance at ref_f at 1 kHz
+c_ref_sup_f    11.7        fF     reference filter with the amplifier, supply onto ref_f
+r_switch_ohm   3.02        kohm   reference filter, bypass closed by fb at vss
+window_close   4.60        mV     reference filter, pin ramped out of the window
+window_open    3.11        mV     reference filter, pin ramped back in
+regulation_v   30.4        mV     reference filter, fb ramped up to ref_f
 =============  ==========  =====  =====================================================
 
-The model's rejection agrees with the transistors within 0.71 dB at every
+The model's rejection agrees with the transistors within 0.75 dB at every
 corner in the same run.
 
 ======================  ======  =======  ======  ======  ======
 Rejection at 10 kHz     tt      ss_cold  ss_hot  ff_hot  fs_hot
 ======================  ======  =======  ======  ======  ======
-Model (dB)              53.57   56.33    55.27   52.72   52.16
-Transistors (dB)        53.10   55.62    54.67   52.39   51.70
+Model (dB)              54.22   56.93    54.00   53.10   50.54
+Transistors (dB)        53.71   56.18    53.63   52.76   50.30
 ======================  ======  =======  ======  ======  ======
 
 Records too long for CI run on the model with ``make model-runs`` and are
@@ -342,8 +449,8 @@ gm_p 9 to 13% low between 0.5 and 2 mA, so the model's load step from 0.5
 to 5 mA overshot 88.5 mV against 72.9 mV from the transistors (design
 notes, note 22), and its start-up at 5 mA took 7.76 us against 8.07 us.
 
-9. Trim logic
-=============
+10. Trim logic
+==============
 
 loden_trim is synthesised by Yosys onto sky130_fd_sc_hd in 29 cells, and
 its gate netlist, written as SPICE over the kit's cells, is the one that
@@ -363,7 +470,7 @@ Worst hold slack, slow and fast                    0 ns      8.43 ns
 Detailed-route violations                          0         0
 =================================================  ========  ========
 
-10. Typical curves
+11. Typical curves
 ==================
 
 The curves were drawn by ``make plots`` from each testbench's own wrdata
@@ -392,7 +499,7 @@ Output after enable into 28 kohm, 1.4 kohm and 280 ohm with 100 pF:
 
 .. image:: startup.png
 
-11. Layout
+12. Layout
 ==========
 
 The error amplifier and the bias reference are drawn by Magic Tcl scripts
@@ -403,8 +510,22 @@ each with end dummies. The PMOS row of the second stage stands under the
 load resistors' near ends, with M9 and M10 under M8 and M6, and the four
 Cx units lie over the resistor banks. loden_ea takes 8,555 um² and
 loden_bias 2,498 um² (``signoff run`` of each block's configuration on
-commit c0f25e3). The pictures were drawn by ``make layout-png``.
+commit c0f25e3).
+
+In loden_refbuf, C_nr fills the west half as eleven rows of MOS capacitor
+under twelve MIM units, with only ref and vss over it. The rows face in
+pairs across p-tap lines, because no diffusion may stand more than 15 um
+from a tap. Each window pair is one row of A B B A fingers between
+dummies, with its hysteresis device and switch beside it, and each PMOS
+mirror one row with its diode on the outer fingers. The two halves of the
+window mirror each other about a shared vdd ring side. The
+pseudo-resistors and both switches stand in one nwell tied to vref. The
+cell takes 25,242 um² (``signoff run signoff/loden_refbuf.toml`` on
+commit 3ff16fa), of which C_nr takes 12,900 um². The pictures were drawn
+by ``make layout-png``.
 
 .. image:: loden_ea_layout.png
 
 .. image:: loden_bias_layout.png
+
+.. image:: loden_refbuf_layout.png

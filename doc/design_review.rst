@@ -257,9 +257,9 @@ unless a row names another run.
      - serious
      - The 32.5 uV² of headroom at fs_hot is split, 24 uV² for the branch
        and 4 uV² for the filter. The branch uses about 20 uV². The filter
-       (loden_refbuf) holds 101 pF behind a pseudo-resistor of at least
-       40 Gohm at 85 C, and adds 0.019 uVrms at worst, while the
-       1 kohm of the bench's reference no longer reaches the output.
+       (loden_refbuf) holds 101 pF behind a pseudo-resistor of 65 Gohm or
+       more (model bench), and adds 0.019 uVrms at worst, while the 1 kohm
+       of the bench's reference no longer reaches the output.
        Output noise with a 200 nV/rtHz reference equals the noise without
        it to four digits, 24.79 uVrms at fs_hot (``signoff run
        signoff/loden.toml`` on commit 3ff16fa, filter extracted).
