@@ -285,7 +285,10 @@ A bypass switch (pfet_01v8_lvt, 2.6 to 4.1 kohm, body on the pin) joins
 the pin to the filtered node. It is closed while enable is low, from
 enable until fb comes within about 30 mV of the filtered node, and
 whenever the pin and the filtered node differ by more than about 5 mV. It
-reopens once they are within about 3 mV. The window comparator reads its
+reopens once they are within about 3 mV. Each comparator resolves its own
+decision, so a single four-input NOR of their outputs and en_b drives the
+switch, drawn as transistors in the cell, and the trim logic is not
+involved. The window comparator reads its
 own copy of the filtered node (ref_c, 16 pF behind a second
 pseudo-resistor and a switch that closes with the bypass), so that its
 input pairs cannot couple the pin onto C_nr. The thresholds of the block
@@ -302,7 +305,12 @@ Pin below the filter, bypass reopens     2.70          0.47          2.04
 fb below the filter, bypass released     30.6          4.1           27.7
 =======================================  ============  ============  ===============
 
-The thresholds follow absolute temperature. The least reopening
+Opening the switch leaves about 0.15 mV on the filter (0.2 mV at the
+output), which R_nr settles over seconds. The specification's load step
+takes fb more than 30 mV below the filter at fs_hot, so the bypass closes
+for the step, and the filter then moves by about 20 uV (a scratch copy of
+the loadstep testbench at tt and fs_hot that probes the filter). The
+thresholds follow absolute temperature. The least reopening
 threshold over the 30 seeds at -40 C is 0.9 mV, so a closed bypass always
 found the window. A reference that moves by less than the closing
 threshold after the bypass has opened (a slow drift of a few millivolts)
