@@ -268,18 +268,17 @@ in the kit's model.
 7. Reference filter
 ===================
 
-loden_refbuf stands between the vref pin and the gate of M2, the
-reference side of the input pair. A pseudo-resistor R_nr, two
-diode-connected pfet_01v8 back to back, charges C_nr, eleven nfet_01v8
-capacitors under twelve MIM units, 101 pF at least in 12,900 um². R_nr
-reads 65 to 250 Gohm in simulation (model bench on commit 3ff16fa, where
-ngspice's minimum conductance across each junction caps the cold
-figures), so the filter's corner lies between 6 and 37 mHz (testbench
-refbuf_filter, schematic) and a reference reaches the pair's gate 84.9 to
-86.8 dB down at 1 kHz (the same testbench on the extracted filter). The
-pair's gate draws no current, and every junction on the filtered node
-lies in a well tied to the pin, at zero bias, so leakage moves the output
-by under 1 uV at every corner.
+loden_refbuf stands between the vref pin and the gate of M2, the reference
+side of the input pair. A pseudo-resistor R_nr, two diode-connected
+pfet_01v8 back to back, charges C_nr, eleven nfet_01v8 capacitors under
+twelve MIM units, 101 pF at least in 12,900 um². R_nr reads 65 to 250 Gohm
+in simulation (model bench on commit 3ff16fa, where ngspice's minimum
+conductance across each junction caps the cold figures), so the filter's
+corner lies between 6 and 37 mHz (testbench refbuf_filter, schematic) and
+a reference reaches the pair's gate 84.9 to 86.8 dB down at 1 kHz (the
+same testbench on the extracted filter). The pair's gate draws no current,
+and every junction on the filtered node lies in a well tied to the pin, at
+zero bias, so leakage moves the output by under 1 uV at every corner.
 
 A bypass switch (pfet_01v8_lvt, 2.6 to 4.1 kohm, body on the pin) joins
 the pin to the filtered node. It is closed while enable is low, from
@@ -288,12 +287,12 @@ whenever the pin and the filtered node differ by more than about 5 mV. It
 reopens once they are within about 3 mV. Each comparator resolves its own
 decision, so a single four-input NOR of their outputs and en_b drives the
 switch, drawn as transistors in the cell, and the trim logic is not
-involved. The window comparator reads its
-own copy of the filtered node (ref_c, 16 pF behind a second
-pseudo-resistor and a switch that closes with the bypass), so that its
-input pairs cannot couple the pin onto C_nr. The thresholds of the block
-testbench (benches/blocks/loden_refbuf_tb.sp, 30 mismatch seeds at tt, and
-a copy with the ss models at 1.7 V and -40 C) are listed below.
+involved. The window comparator reads its own copy of the filtered node
+(ref_c, 16 pF behind a second pseudo-resistor and a switch that closes
+with the bypass), so that its input pairs cannot couple the pin onto C_nr.
+The thresholds of the block testbench (benches/blocks/loden_refbuf_tb.sp,
+30 mismatch seeds at tt, and a copy with the ss models at 1.7 V and -40 C)
+are listed below.
 
 =======================================  ============  ============  ===============
 Threshold (mV)                           tt, mean      tt, sigma     ss, -40 C, mean
@@ -305,16 +304,17 @@ Pin below the filter, bypass reopens     2.70          0.47          2.04
 fb below the filter, bypass released     30.6          4.1           27.7
 =======================================  ============  ============  ===============
 
+The thresholds follow absolute temperature. The least reopening threshold
+over the 30 seeds at -40 C is 0.9 mV, so a closed bypass always found the
+window. A reference that moves by less than the closing threshold after
+the bypass has opened (a slow drift of a few millivolts) is followed
+through R_nr alone, over seconds.
+
 Opening the switch leaves about 0.15 mV on the filter (0.2 mV at the
 output), which R_nr settles over seconds. The specification's load step
 takes fb more than 30 mV below the filter at fs_hot, so the bypass closes
 for the step, and the filter then moves by about 20 uV (a scratch copy of
-the loadstep testbench at tt and fs_hot that probes the filter). The
-thresholds follow absolute temperature. The least reopening
-threshold over the 30 seeds at -40 C is 0.9 mV, so a closed bypass always
-found the window. A reference that moves by less than the closing
-threshold after the bypass has opened (a slow drift of a few millivolts)
-is followed through R_nr alone, over seconds.
+the loadstep testbench at tt and fs_hot that probes the filter).
 
 The pin is loaded as follows (``ac`` of the extracted filter at tt, and
 the model bench for the switch).
@@ -326,16 +326,17 @@ Open (regulating)                          2.0 pF of gates and wells, no DC curr
 Closed (disabled, starting, or following)  101 pF through 2.6 to 4.1 kohm, plus the 2.0 pF
 =========================================  ===================================================
 
-At enable the pin must supply about 91 pC to a filter that starts at
-0 V, with a time constant of about 0.4 us through a 1 kohm source. The
-bypass conducts only once the pin has risen above the switch's threshold
-voltage, since its gate drive is the pin's voltage, so a late reference
-is followed from there on. With C_nr at 0 V the output was within 1% 12.7 us after enable
-at worst, and 4.27 us after a reference that rose 19 us after enable had
-settled (refstart testbench in the run of section 5). The bypass opened
-after every start-up, at every corner and in 10 mismatch samples at tt.
-The filter and its comparators draw about 2.7 uA from vdd (quiescent
-current of 51.1 uA on commit 3ff16fa against 48.4 uA on commit 6b4edbc).
+At enable the pin must supply about 91 pC to a filter that starts at 0 V,
+with a time constant of about 0.4 us through a 1 kohm source. The bypass
+conducts only once the pin has risen above the switch's threshold voltage,
+since its gate drive is the pin's voltage, so a late reference is followed
+from there on. With C_nr at 0 V the output was within 1% 12.7 us after
+enable at worst, and 4.27 us after a reference that rose 19 us after
+enable had settled (refstart testbench in the run of section 5). The
+bypass opened after every start-up, at every corner and in 10 mismatch
+samples at tt. The filter and its comparators draw about 2.7 uA from vdd
+(quiescent current of 51.1 uA on commit 3ff16fa against 48.4 uA on commit
+6b4edbc).
 
 8. Trim
 =======
