@@ -394,7 +394,7 @@ closed. The supply's coupling onto the filtered node is a charge share
 into C_nr. The comparators' own copy of the filtered node is left out, so
 after a late reference the model lets go of the bypass about 1 us sooner
 than the transistors and leaves the filter about 3 mV from the pin, where
-the transistors leave 0.3 mV (doc/model_runs.rst).
+the transistors leave 0.2 mV (doc/model_runs.rst).
 
 The model bench (model/model_bench.tcl) runs the block testbenches under
 benches/model at each corner, writes the parameters, runs the model in
@@ -449,14 +449,15 @@ Transistors (dB)        53.71   56.18    53.63   52.76   50.30
 
 Records too long for CI run on the model with ``make model-runs`` and are
 kept in doc/model_runs.rst, which names its commit and gives the model's
-rejection from 100 Hz to 10 MHz, the load step and the start-up next to
-the transistors'. On commit a1d38b9 the model's rejection stayed within
-1.6 dB of the transistors' up to 100 kHz, but read 9.0 dB high at 1 MHz,
-where the branch's current has a second-order response that the model's
-single pole does not follow. The slope factor fitted at light load leaves
-gm_p 9 to 13% low between 0.5 and 2 mA, so the model's load step from 0.5
-to 5 mA overshot 88.5 mV against 72.9 mV from the transistors (design
-notes, note 22), and its start-up at 5 mA took 7.76 us against 8.07 us.
+rejection from 100 Hz to 10 MHz, the load step, the start-up and the
+start-up with the reference filter next to the transistors'. On commit
+00e9df0 the model's rejection stayed within 1.7 dB of the transistors' up
+to 100 kHz, but read 9.0 dB high at 1 MHz, where the branch's current has
+a second-order response that the model's single pole does not follow. The
+slope factor fitted at light load leaves gm_p 9 to 13% low between 0.5 and
+2 mA, so the model's load step from 0.5 to 5 mA overshot 88.5 mV against
+73.0 mV from the transistors (design notes, note 22), and its start-up at
+5 mA took 7.76 us against 8.06 us.
 
 10. Trim logic
 ==============
