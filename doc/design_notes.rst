@@ -420,3 +420,34 @@ source at its netlist value, so the noise testbench's second run read the
 same total as the first. ``alter @gnoise_ref[gain] = ...`` sets it, which
 the noise of the scaled resistor in the second run shows (2.7e-17 V² at
 fs_hot against 0 before).
+
+32. Drawing the reference filter
+================================
+
+The layout met these rules of the kit's decks on the way to zero DRC
+errors (layout/loden_refbuf.tcl, ``signoff run
+signoff/loden_refbuf.toml``).
+
+* Magic's full rules hold every n-diffusion within 15 um of a p-tap
+  (LU.2), so one guard ring around the 123 um MOS capacitor array failed.
+  The rows are drawn without rings, facing in pairs, with a p-tap line
+  between pairs.
+* cap_mim_m3_1 brings its bottom plate up to a metal4 strip on its east
+  side, and the next column's top plate needs 0.4 um from it (met4.5b),
+  so the columns stand 31.9 um apart and their top plates join on a
+  metal4 bus above the top row.
+* A lone via3 landing pad fails the metal3 minimum area (met3.6), so it
+  is drawn 0.4 by 0.62 um.
+* Gate contacts on one side only move the diffusion off the centre of the
+  generated cell and of its ring by 0.155 to 0.18 um, so the script
+  measures both offsets from each generated cell.
+* An inner strip cannot reach its ring through a row of gate contacts
+  (local interconnect 0.14 um from the contact against 0.17 um), so the
+  mirrors and PMOS rows take contacts on one side and ties on the other.
+* Neighbouring PMOS rings leave their generated wells 0.07 um apart
+  (nwell.2a), so one nwell is drawn under each row, and two byp_b metal3
+  risers 0.44 um apart (met3.2) are filled into one shape.
+
+The schematic holds the capacitors as drawn (eleven rows of ten fingers
+on ref, rows of 8, 7 and 7 fingers on ref_c), so that LVS compares them
+one to one.
