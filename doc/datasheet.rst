@@ -35,7 +35,8 @@ Features:
 * Reference noise filtered at least 84.9 dB at 1 kHz
 * Dropout 105 mV typical, 117 mV maximum at 5 mA
 * Supply rejection 53.7 dB typical, 50.3 dB minimum at 10 kHz and 5 mA
-* Supply rejection 36.4 dB minimum at 100 kHz and 5 mA
+* Supply rejection 36.4 dB minimum at 100 kHz and 5 mA at the five corners
+  of section 5, lower at 1.95 V
 * Phase margin at least 62 degrees from 50 uA to 5 mA with 100 pF
 * Quiescent current 51.1 uA typical
 * Start-up within 13.6 us of enable at every corner
